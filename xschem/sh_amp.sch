@@ -103,39 +103,18 @@ T {Switching the legs on pulls VBP down by their channel charge (up to 100 mV).
 CK, driven by MODE, returns about that charge at ss_cold and part of it at faster corners.
 It is kept this small because a VBP above its hold value would slow the first slots.} 660 620 0 0 0.2 0.2 {}
 T {bus gate} 1460 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -500 0 0 {name=MBN l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -500 0 0 {name=MBN l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -530 0 1 {name=l51 lab=OUT}
 C {lab_pin.sym} 1480 -500 0 0 {name=l52 lab=SEL}
 C {lab_pin.sym} 1520 -470 0 1 {name=l53 lab=BUS}
 C {lab_pin.sym} 1520 -500 0 1 {name=l54 lab=VSS}
-T {up to 180 Ohm with MBP, 0.55 ns into 3 pF} 1570 -510 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -360 0 0 {name=MBP l=0.4u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {up to 350 Ohm with MBP, 12.5 fF on BUS when open} 1570 -510 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -360 0 0 {name=MBP l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -390 0 1 {name=l55 lab=BUS}
 C {lab_pin.sym} 1480 -360 0 0 {name=l56 lab=SEL_B}
 C {lab_pin.sym} 1520 -330 0 1 {name=l57 lab=OUT}
 C {lab_pin.sym} 1520 -360 0 1 {name=l58 lab=VDD}
 T {2 x MBN} 1570 -370 0 0 0.25 0.25 {}
-T {dummies, half size, opposite phase} 1460 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -120 0 0 {name=MBNDA l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -150 0 1 {name=l59 lab=OUT}
-C {lab_pin.sym} 1480 -120 0 0 {name=l60 lab=SEL_B}
-C {lab_pin.sym} 1520 -90 0 1 {name=l61 lab=OUT}
-C {lab_pin.sym} 1520 -120 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 20 0 0 {name=MBNDB l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -10 0 1 {name=l63 lab=BUS}
-C {lab_pin.sym} 1480 20 0 0 {name=l64 lab=SEL_B}
-C {lab_pin.sym} 1520 50 0 1 {name=l65 lab=BUS}
-C {lab_pin.sym} 1520 20 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 160 0 0 {name=MBPDA l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 130 0 1 {name=l67 lab=OUT}
-C {lab_pin.sym} 1480 160 0 0 {name=l68 lab=SEL}
-C {lab_pin.sym} 1520 190 0 1 {name=l69 lab=OUT}
-C {lab_pin.sym} 1520 160 0 1 {name=l70 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=MBPDB l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 1 {name=l71 lab=BUS}
-C {lab_pin.sym} 1480 300 0 0 {name=l72 lab=SEL}
-C {lab_pin.sym} 1520 330 0 1 {name=l73 lab=BUS}
-C {lab_pin.sym} 1520 300 0 1 {name=l74 lab=VDD}
 T {wire loads} 2060 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -500 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2100 -530 0 1 {name=l75 lab=TAIL}
@@ -158,7 +137,7 @@ C {lab_pin.sym} 2100 -310 0 1 {name=l86 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2200 -340 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2200 -370 0 1 {name=l87 lab=OUT_SW}
 C {lab_pin.sym} 2200 -310 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 -340 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2300 -340 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2300 -370 0 1 {name=l89 lab=BUS}
 C {lab_pin.sym} 2300 -310 0 1 {name=l90 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2400 -340 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
