@@ -23,9 +23,13 @@ set cint 2e-12
 set conductance 2e-6
 set detector {*.xrref.* *.xrdet.*}
 
-# The S&H auto-zero subtracts its op-amp's noise at AZ opening (44.40 us) from
-# that at the read, up to 88 us later in the last slot of the next line.
-set az_delay 88e-6
+# S&H auto-zero to read-out delay
+# The auto-zero subtracts the op-amp's noise at AZ opening (65.20 us into the
+# line) from that at the read of the longest hold, slot 383 of the next line.
+# Its SEL closes 10.3 ns into cycle 391 of that line and the bus is judged
+# 120 ns later, so the delay is 66.93 us.
+set cycle 160e-9
+set az_delay [expr {(434 + 391) * $cycle + 10.3e-9 + 120e-9 - 65.20e-6}]
 
 # every deck starts with the corner's models and the leaf cells
 set preamble "
@@ -33,6 +37,7 @@ set preamble "
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root spice ctia.spice]
 .include [file join $root spice sample_hold.spice]
+.include [file join $root spice bus_load.spice]
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbp_sh bias_gm
 "
@@ -78,15 +83,20 @@ proc sh_clocks {smp az flp sel mode} {
 }
 
 # S&H with its own references and the 3 pF bus
-# While SEL is open, another channel holds the bus at 1.5 V through 10 kOhm.
+# The bus carries the open gates of the group's other 47 channels, whose held
+# outputs sit at 1.5 V, and a cap_cmim for the rest of 3 pF. While SEL is
+# open, another channel holds the bus at 1.5 V through 10 kOhm.
 proc sh_block {vin smp az flp sel mode {cell sample_hold}} {
     set holder [expr {$sel ? "" : "vbus bus_src 0 1.5\nrbus bus_src bus 10k"}]
     return "
 vvcm vcm_src 0 1.5
 rvcm vcm_src vcm 1k
+vheld held_src 0 1.5
+rheld held_src held 1k
 [sh_clocks $smp $az $flp $sel $mode]
 xsh vdd 0 $vin vcm vbp_sh smp smp_b az az_b flp flp_b sel sel_b mode mode_b sh_out bus $cell
-xbus bus 0 cap_cmim w=44.7u l=44.7u m=1
+xgates bus held vdd 0 bus_load gates=47
+xbus bus 0 cap_cmim w=40.07u l=40.07u m=1
 $holder
 "
 }

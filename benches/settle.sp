@@ -1,11 +1,14 @@
 S&H bus settling, both directions
 
 .include ../spice/sample_hold.spice
+.include ../spice/bus_load.spice
 
-* set supplies and common mode
+* set supplies, common mode and held level
 vdd vdd 0 {vdd}
 vcm vcm_src 0 1.5
 rcm vcm_src vcm 1k
+vheld held_src 0 1.5
+rheld held_src held 1k
 
 * bias each channel on its own
 xbias_a vdd 0 vbp_ctia_a vbp_a bias_gm
@@ -55,7 +58,13 @@ rselbb selbb_src sel_b_b 200
 * place two channels on one bus
 xsh_a vdd 0 vin_a vcm vbp_a smp smp_b az az_b flp flp_b sel_a sel_a_b mode mode_b out_a bus sample_hold
 xsh_b vdd 0 vin_b vcm vbp_b smp smp_b az az_b flp flp_b sel_b sel_b_b mode mode_b out_b bus sample_hold
-xbus bus 0 cap_cmim w=44.7e-6 l=44.7e-6 m=1
+
+* load the bus with the rest of the group
+* The driving channel sees the other cell's open gate and 46 more. Those 47
+* gates are 0.586 pF at 1.5 V (a 1 MHz .ac of bus_load at tt), and the
+* cap_cmim of 2.414 pF makes up the 3 pF.
+xgates bus held vdd 0 bus_load gates=46
+xbus bus 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
 
 .control
 save v(bus) v(sel_a) v(sel_b) v(vdd)
