@@ -1,6 +1,7 @@
 S&H mode-cycle shift
 
 .include ../spice/sample_hold.spice
+.include ../spice/bus_load.spice
 
 * pick the held levels
 * The judged channel holds the bottom of the output range and its neighbour
@@ -21,10 +22,12 @@ S&H mode-cycle shift
 .param tslot_a={tgroup+47*tcyc}
 .param tmode_end={tslot_a+tcyc}
 
-* set supplies and common mode
+* set supplies, common mode and held level
 vdd vdd 0 {vdd}
 vcm vcm_src 0 1.5
 rcm vcm_src vcm 1k
+vheld held_src 0 1.5
+rheld held_src held 1k
 
 * bias each channel on its own
 xbias_a vdd 0 vbp_ctia_a vbp_a bias_gm
@@ -75,10 +78,13 @@ rselab selab_src sel_a_b 200
 * place the judged channel, neighbour and bus
 xsh_a vdd 0 vin_a vcm vbp_a smp smp_b az az_b flp flp_b sel_a sel_a_b mode mode_b out_a bus sample_hold
 xsh_b vdd 0 vin_b vcm vbp_b smp smp_b az az_b flp flp_b sel_b sel_b_b mode mode_b out_b bus sample_hold
-xbus bus 0 cap_cmim w=44.7e-6 l=44.7e-6 m=1
+
+* load the bus with the other 46 open gates and the rest of 3 pF
+xgates bus held vdd 0 bus_load gates=46
+xbus bus 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
 
 .control
-save v(out_a) v(vbp_a) v(xsh_a.inn) v(bus) v(vin_a_src)
+save v(out_a) v(vbp_a) v(xsh_a.inn) v(bus) v(vin_a_src) v(mode) v(vdd)
 echo "mode_cycle: hold, group window, hold; transient to 15.8 us"
 tran 2n 15.8u
 
@@ -102,6 +108,26 @@ let shift_mv = abs(out_after - out_before)*1e3
 let drift_mv = (out_later - out_after)*1e3
 let offset_high_mv = (out_high - out_before)*1e3
 
+* read the output when the group's first slot is judged
+* That is 4 cycles after MODE rises, 10.3 ns into the slot for SEL and 120 ns
+* of settling, while VBP_SH still recovers from the MODE edge.
+let half_supply = v(vdd)[0]/2
+let mode_rise = -1
+meas tran mode_rise when v(mode)=$&half_supply rise=1
+if mode_rise < 0
+  echo "mode_cycle: error: MODE never rose"
+  quit 1
+end
+let first_time = mode_rise + 4*160n + 10.3n + 120n
+let out_first = -1
+meas tran out_first find v(out_a) at=$&first_time
+if out_first < 0
+  echo "mode_cycle: error: no read-out at the first slot"
+  quit 1
+end
+let offset_first_mv = (out_first - out_before)*1e3
+let first_slot_mv = abs(offset_first_mv - offset_high_mv)
+
 * track INN over the cycle
 meas tran inn_min_v min v(xsh_a.inn) from=2.95u to=15.8u
 meas tran inn_max_v max v(xsh_a.inn) from=2.95u to=15.8u
@@ -115,8 +141,8 @@ let vbp_recovery_ns = (vbp_back - 3u)*1e9
 let vbp_shift_mv = (vbp_early - vbp_settled)*1e3
 
 * report the figures, then diagnostics
-print shift_mv inn_min_v inn_max_v vbp_recovery_ns
-print drift_mv offset_high_mv vbp_shift_mv out_before out_after
+print shift_mv first_slot_mv inn_min_v inn_max_v vbp_recovery_ns
+print drift_mv offset_high_mv offset_first_mv vbp_shift_mv out_before out_after
 .endc
 
 .end

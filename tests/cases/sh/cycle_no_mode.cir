@@ -1,0 +1,9 @@
+mode_cycle case, MODE never rises
+.include inn_probe.inc
+vdd vdd 0 3.3
+vmode mode 0 0
+vin vin_a_src 0 0.5
+vout out_a 0 PWL(0 0.5 3.269u 0.5 3.27u 0.49 4.27u 0.5 5u 0.496 11.4u 0.496 12u 0.5)
+vbus bus 0 PWL(0 1.5 11.2u 1.5 11.25u 0.5)
+vbp vbp_a 0 PWL(0 2.4 3u 2.4 3.01u 2.38 4.5u 2.399 4.6u 2.4)
+xsh_a 0 inn_probe level_a=-0.3 time_a=11.2u level_b=2.2 time_b=11.25u
