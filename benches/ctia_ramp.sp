@@ -6,7 +6,7 @@ CTIA ramp linearity and output limiter
 * The far ends of the pair sit at vfar, so (vrst - vfar)/250 kOhm leaves DET.
 * At 0.435 V that is 130 nA at tt, so that at ss_cold, with rppd and Cint both
 * about 10 % high, the output still rises 2 V before INT falls.
-.subckt ramp_case VDD VSS RST RST_B INT INT_B OUT vrst=0.5 vfar=0.435 vlo=0.35 vhi=2.65
+.subckt ramp_case VDD VSS VDD_CTIA RST RST_B INT INT_B OUT vrst=0.5 vfar=0.435 vlo=0.35 vhi=2.65
 xbias VDD VSS vbp vbp_sh bias_gm
 vvrst vrst_src VSS {vrst}
 rvrst vrst_src vrst 1k
@@ -18,7 +18,7 @@ vfar far_src VSS {vfar}
 rfar far_src far 1k
 xrref far det VSS rppd w=0.5u l=1946u m=1 b=0
 xrdet det far VSS rppd w=0.5u l=1946u m=1 b=0
-xctia VDD VSS det vrst vclamp_lo vclamp_hi vbp RST RST_B INT INT_B OUT ctia
+xctia VDD_CTIA VSS det vrst vclamp_lo vclamp_hi vbp RST RST_B INT INT_B OUT ctia
 xwire OUT VSS cparasitic c=15f
 .ends ramp_case
 
@@ -34,17 +34,20 @@ vintbck intb_src 0 PWL(0 0 42.24u 0 42.241u {vdd})
 rintb intb_src INT_B 200
 
 * ramp with the limiter, and the same ramp with both limiters parked
-xramp vdd 0 RST RST_B INT INT_B out_ramp ramp_case
-xfree vdd 0 RST RST_B INT INT_B out_free ramp_case vlo=0 vhi={vdd}
+* The limited ramp meters its CTIA supply. The gates in ctia share the
+* metered pin but draw only well leakage.
+vmeter vdd vdd_ctia 0
+xramp vdd 0 vdd_ctia RST RST_B INT INT_B out_ramp ramp_case
+xfree vdd 0 vdd RST RST_B INT INT_B out_free ramp_case vlo=0 vhi={vdd}
 
 * no input current, for the switch charge injection
-xquiet vdd 0 RST RST_B INT INT_B out_quiet ramp_case vfar=0.5
+xquiet vdd 0 vdd RST RST_B INT INT_B out_quiet ramp_case vfar=0.5
 
 * 3.6 uA into and out of DET, to drive the output into each limit
-xsink vdd 0 RST RST_B INT INT_B out_low ramp_case vrst=1.5 vfar={vdd}
-xsource vdd 0 RST RST_B INT INT_B out_high ramp_case vrst=1.5 vfar=0
+xsink vdd 0 vdd RST RST_B INT INT_B out_low ramp_case vrst=1.5 vfar={vdd}
+xsource vdd 0 vdd RST RST_B INT INT_B out_high ramp_case vrst=1.5 vfar=0
 
-.save v(out_ramp) v(out_free) v(out_quiet) v(out_low) v(out_high)
+.save v(out_ramp) v(out_free) v(out_quiet) v(out_low) v(out_high) i(vmeter)
 
 .control
 echo "ctia_ramp: transient to 42.6 us"
@@ -103,6 +106,24 @@ if clamp_lo_v < 0 | clamp_hi_v < 0 | clamp_lo_min_v < 0 | clamp_hi_max_v < 0
   quit 1
 end
 
+* op-amp supply current on the ramp, limiters included
+* The window ends at 25 us, where OUT is still below 2.5 V at every corner,
+* so that neither limiter conducts.
+let ctia_a = -1
+let ramp_mid = -1
+meas tran ctia_a avg i(vmeter) from=2.54u to=25u
+meas tran ramp_mid find v(out_ramp) at=25u
+if ramp_mid > 2.5
+  echo "ctia_ramp: error: OUT reached $&ramp_mid V in the current window"
+  quit 1
+end
+let ctia_ua = ctia_a*1e6
+if ctia_ua < 5
+  echo "ctia_ramp: error: the CTIA op-amp draws $&ctia_ua uA"
+  quit 1
+end
+
+print ctia_ua
 print span_v reset_v q_rst_fc q_int_fc
 print clamp_lo_v clamp_hi_v clamp_lo_min_v clamp_hi_max_v
 .endc
