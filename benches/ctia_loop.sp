@@ -2,6 +2,7 @@ CTIA loop stability, reset and integrating loops
 
 .include ../spice/ctia.spice
 .include ../spice/sample_hold.spice
+.include ../spice/bus_load.spice
 
 * build one case with static clocks
 * The op-amp output is split from the network at the probe (AMP to NET), and
@@ -71,7 +72,8 @@ vhold hold inn {(1-rst)*(level-1.5)}
 xwire NET VSS cparasitic c=15f
 xsh VDD VSS NET vcm vbp_sh smp smp_b az az_b flp flp_b sel sel_b mode mode_b
 + sh_out bus sample_hold
-xbus bus VSS cap_cmim w=44.7u l=44.7u m=1
+xgates bus bus_src VDD VSS bus_load gates=47
+xbus bus VSS cap_cmim w=40.07u l=40.07u m=1
 vbus bus_src VSS 1.5
 rbus bus_src bus 10k
 .ends loop_case

@@ -51,7 +51,7 @@ xsource vdd 0 vdd RST RST_B INT INT_B out_high ramp_case vrst=1.5 vfar=0
 
 .control
 echo "ctia_ramp: transient to 42.6 us"
-tran 10n 42.6u 0 20n
+tran 10n 42.7u 0 20n
 
 * write the ramps for the line fit
 set wr_singlescale
