@@ -29,8 +29,29 @@ proc read_corners {path} {
     return $corners
 }
 
+# read the rows that some configuration in an include chain holds to fewer corners
+proc read_row_corners {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set rows {}
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
+        set rows [read_row_corners $included]
+    }
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        if {[regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]
+                && [regexp -line {^corners\s*=\s*\[([^\]]*)\]} $block -> corners]} {
+            dict set rows $name [string map {\" "" , " "} $corners]
+        }
+    }
+    return $rows
+}
+
 # read one run's rows, or why it gave none
-# A run that exits non-zero or judges no row counts as one failed row.
+# A run that judges no row, or exits non-zero with every row met, counts as
+# one failed row.
 proc read_run {path} {
     if {[catch {open $path} channel]} {
         error "cannot read $path"
@@ -41,27 +62,39 @@ proc read_run {path} {
         error "$path does not end with the run's exit status"
     }
     set rows {}
+    set missed 0
     foreach line $lines {
-        if {[regexp {^row (\S+), (\S+) on the ([^:]+): (.*) \((at (?:most|least) [^)]*)\) at \S+$} \
-                $line -> name verdict view figure limit]} {
+        if {[regexp {^row (\S+), (\S+) on the ([^:]+): (.*) \((at (?:most|least) [^)]*)\) at \S+(.*)$} \
+                $line -> name verdict view figure limit condition]} {
+            set condition [string trim [lindex [split $condition ";"] 0]]
+            if {$condition ne ""} {
+                set figure "$figure ($condition, worst)"
+            }
             lappend rows [list $name $verdict $view $figure $limit]
+            if {$verdict ne "met"} {
+                incr missed
+            }
         }
     }
-    if {$status == 0 && [llength $rows] > 0} {
+    if {[llength $rows] > 0 && ($status == 0 || $missed > 0)} {
         return $rows
     }
-    set reason "exit status $status, no row was judged"
+    set reason "exit status $status"
+    if {[llength $rows] == 0} {
+        append reason ", no row was judged"
+    }
     foreach line $lines {
         if {[regexp -nocase {error} $line]} {
             set reason [string trim $line]
         }
     }
-    return [list [list - "run failed" - $reason -]]
+    return [concat $rows [list [list - "run failed" - $reason -]]]
 }
 
 # table of every run in a folder of BENCH.CORNER.log files
 proc crossed_table {config folder} {
     set corners [read_corners $config]
+    set row_corners [read_row_corners $config]
     set lines {}
     set runs 0
     set failures 0
@@ -74,7 +107,10 @@ proc crossed_table {config folder} {
                 [dict get $corner vdd] [dict get $corner temp] [dict get $corner res]]
             foreach row [read_run $path] {
                 lassign $row row_name verdict view figure limit
-                if {$verdict ne "met"} {
+                if {[dict exists $row_corners $row_name]
+                        && $name ni [dict get $row_corners $row_name]} {
+                    set verdict "not judged here ([join [dict get $row_corners $row_name] {, }] only)"
+                } elseif {$verdict ne "met"} {
                     incr failures
                 }
                 lappend lines "| $name | $conditions | $bench | $row_name | $verdict | $figure | $limit | $view |"

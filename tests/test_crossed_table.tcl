@@ -22,14 +22,18 @@ test rows {every judged row, met and missed, in corner order} -body {
 } -result [list \
     "| hot | ff, 3.0 V, 85 C, wcs passives | settle | settling | met | 61.2 ns | at most 120 | schematic |" \
     "| hot | ff, 3.0 V, 85 C, wcs passives | settle | settling_stretch | missed | 81.5 ns | at most 80 | schematic |" \
+    "| hot | ff, 3.0 V, 85 C, wcs passives | sh_current | hold_current | not judged here (tt only) | 20.5 uA | at most 12 | schematic |" \
+    "| hot | ff, 3.0 V, 85 C, wcs passives | sh_current | high_current | met | 380.1 uA | at most 400 | schematic |" \
     "| hot | ff, 3.0 V, 85 C, wcs passives | startup | - | run failed | startup hot: error: the bias did not start | - | - |" \
     "| cold | ss, 3.6 V, -40 C, typical passives | sh_loop | pm_high | missed | 54.0 deg | at least 55 | schematic |" \
-    "| cold | ss, 3.6 V, -40 C, typical passives | sh_loop | pm_hold | met | 70.1 deg | at least 55 | schematic |"]
+    "| cold | ss, 3.6 V, -40 C, typical passives | sh_loop | pm_hold | met | 70.1 deg | at least 55 | schematic |" \
+    "| cold | ss, 3.6 V, -40 C, typical passives | startup | bias_startup | met | 6.15 us (ramp_us=0.1, worst) | at most 10 | schematic |" \
+    "| cold | ss, 3.6 V, -40 C, typical passives | startup | - | run failed | exit status 1 | - | - |"]
 
-test counts {a failed run and each missed row count} -body {
+test counts {failed runs and missed rows count, rows held to other corners do not} -body {
     set table [table_of runs]
     list [dict get $table runs] [dict get $table failures]
-} -result {3 3}
+} -result {5 4}
 
 test no-status {a log cut before its exit status fails} -body {
     table_of garbled

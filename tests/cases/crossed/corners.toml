@@ -1,4 +1,4 @@
-include = "signoff/channel.toml"
+include = "tests/cases/crossed/rows.toml"
 
 [[corner]]
 name = "hot"
