@@ -9,10 +9,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: all netlist sim signoff test test-channel-error clean
+.PHONY: all netlist layout sim signoff test test-channel-error clean
 
 
-all: netlist rtl
+all: netlist rtl layout
 
 # netlist every leaf cell
 netlist: $(NETLISTS)

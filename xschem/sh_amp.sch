@@ -115,34 +115,3 @@ C {lab_pin.sym} 1480 -360 0 0 {name=l56 lab=SEL_B}
 C {lab_pin.sym} 1520 -330 0 1 {name=l57 lab=OUT}
 C {lab_pin.sym} 1520 -360 0 1 {name=l58 lab=VDD}
 T {2 x MBN} 1570 -370 0 0 0.25 0.25 {}
-T {wire loads} 2060 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 -500 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 -530 0 1 {name=l75 lab=TAIL}
-C {lab_pin.sym} 2100 -470 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 -500 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2200 -530 0 1 {name=l77 lab=TAIL_SW}
-C {lab_pin.sym} 2200 -470 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 -500 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 -530 0 1 {name=l79 lab=ND}
-C {lab_pin.sym} 2300 -470 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 -500 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 -530 0 1 {name=l81 lab=N1}
-C {lab_pin.sym} 2400 -470 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 -500 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2500 -530 0 1 {name=l83 lab=NZ}
-C {lab_pin.sym} 2500 -470 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -340 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 -370 0 1 {name=l85 lab=OUT}
-C {lab_pin.sym} 2100 -310 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 -340 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 -370 0 1 {name=l87 lab=OUT_SW}
-C {lab_pin.sym} 2200 -310 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 -340 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 -370 0 1 {name=l89 lab=BUS}
-C {lab_pin.sym} 2300 -310 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 -340 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2400 -370 0 1 {name=l91 lab=VBP}
-C {lab_pin.sym} 2400 -310 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 -340 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2500 -370 0 1 {name=l93 lab=INN}
-C {lab_pin.sym} 2500 -310 0 1 {name=l94 lab=VSS}

@@ -1,0 +1,581 @@
+# S&H op-amp core
+
+# Run in Magic with the kit's rc file from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sh_amp.tcl
+# It writes build/layout/sh_amp.gds. Coordinates are in um, with the cell's
+# lower left corner at the origin, BUS at the bottom edge and VDD on the left.
+
+# set up a fresh cell
+set out_dir build/layout
+file mkdir $out_dir
+random seed 1
+drc off
+load sh_amp -force
+box values 0 0 0 0
+
+# cell outline and rails
+set cell_width 70.0
+set cell_height 118.5
+set rail_width 2.4
+
+# ---------------------------------------------------------------- helpers
+
+# paint a rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# horizontal and vertical wires of a given width about a center line
+proc hwire {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# pad about a point, width along x and height along y
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# one via1 cut; m1 runs vertically (v) or horizontally (h), m2 horizontally
+proc via1 {x y {m1 v}} {
+    if {$m1 eq "v"} {
+        pad m1 $x $y 0.22 0.30
+    } else {
+        pad m1 $x $y 0.30 0.21
+    }
+    pad m2 $x $y 0.30 0.20
+    pad via1 $x $y 0.20 0.20
+}
+
+# one via2 cut from a horizontal m2 wire to a vertical m3 wire
+proc via2 {x y} {
+    pad m2 $x $y 0.30 0.20
+    pad m3 $x $y 0.20 0.30
+    pad via2 $x $y 0.20 0.20
+}
+
+# stacked cuts from m2 up to m4, with pads large enough for the area rules
+proc stack24 {x y} {
+    pad m2 $x $y 0.40 0.40
+    pad m3 $x $y 0.40 0.40
+    pad m4 $x $y 0.40 0.40
+    pad via2 $x $y 0.20 0.20
+    pad via3 $x $y 0.20 0.20
+}
+
+# stacked cuts from m1 up to m4
+proc stack14 {x y {m1 v}} {
+    via1 $x $y $m1
+    stack24 $x $y
+}
+
+# cut from m3 up to m4
+proc via3 {x y} {
+    pad m3 $x $y 0.40 0.40
+    pad m4 $x $y 0.40 0.40
+    pad via3 $x $y 0.20 0.20
+}
+
+# cut from m4 up to m5
+proc via4 {x y} {
+    pad m4 $x $y 0.40 0.40
+    pad m5 $x $y 0.40 0.40
+    pad via4 $x $y 0.20 0.20
+}
+
+# TopVia1 from m5 up to TopMetal1 (m6); the m6 around it is drawn apart
+proc via5 {x y} {
+    pad m5 $x $y 0.80 0.80
+    pad via5 $x $y 0.62 0.62
+}
+
+# place one of the kit's device generators with its outline's lower left at x, y
+proc device {instance name x y parameters} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::$name $instance {*}$parameters doports 0
+}
+
+# label a port on metal at the cell edge
+proc port {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# ---------------------------------------------------------------- rails
+rect m4 0 0 $rail_width $cell_height
+rect m4 [expr {$cell_width - $rail_width}] 0 $cell_width $cell_height
+port VDD m4 0 [expr {$cell_height - 1}] $rail_width $cell_height
+port VSS m4 [expr {$cell_width - $rail_width}] [expr {$cell_height - 1}] $cell_width $cell_height
+
+# VSS plate along the bottom, and a VDD strap to the bus gate's well
+rect m4 8.0 2.5 $cell_width 6.5
+hwire m4 7.4 0 56.7 0.6
+
+# trunks on m3 beside the unit array
+set trunk(TAIL_SW) 43.0
+set trunk(OUT_SW) 44.0
+set trunk(OUT) 45.0
+set trunk(TAIL) 46.0
+
+# ---------------------------------------------------------------- mirror and stage-2 driver
+# One row of 2u/0.5u NMOS fingers: a dummy at each end, then ten drains, each
+# shared by two fingers. M3 and M4 sit symmetrically among the M5 drains, so
+# M5 runs at the mirror's current density.
+set mirror_x 10.0
+set mirror_y 3.0
+device mirror sg13_hv_nmos $mirror_x $mirror_y {w 2 l 0.5 nf 22 m 1 conn_gates 0 topc 1 botc 1
+    guard 1 viasrc 0 viadrn 0 viagate 0}
+set mirror_drains {OUT OUT OUT ND OUT OUT N1 OUT OUT OUT}
+set mirror_track(VSS) [expr {$mirror_y + 0.87}]
+set mirror_track(OUT) [expr {$mirror_y + 1.28}]
+set mirror_track(ND) [expr {$mirror_y + 1.69}]
+set mirror_track(N1) [expr {$mirror_y + 2.10}]
+set mirror_gate_low [expr {$mirror_y + 0.37}]
+set mirror_gate_high [expr {$mirror_y + 2.81}]
+proc mirror_strip {k} { return [expr {$::mirror_x + 0.51 + 0.88 * $k}] }
+proc mirror_gate {f} { return [expr {$::mirror_x + 0.95 + 0.88 * $f}] }
+
+# drain tracks, VSS reaching the plate on the left
+hwire m2 $mirror_track(VSS) 8.8 [mirror_strip 22]
+hwire m2 $mirror_track(OUT) [mirror_strip 2] [expr {$trunk(OUT) + 0.15}]
+hwire m2 $mirror_track(ND) [mirror_strip 8] 26.15
+hwire m2 $mirror_track(N1) [mirror_strip 14] 27.15
+stack24 9.0 $mirror_track(VSS)
+via1 $mirror_x $mirror_track(VSS)
+via2 $trunk(OUT) $mirror_track(OUT)
+
+# sources and drains
+foreach k {0 1 3 5 7 9 11 13 15 17 19 21 22} {
+    via1 [mirror_strip $k] $mirror_track(VSS)
+}
+foreach net $mirror_drains k {2 4 6 8 10 12 14 16 18 20} {
+    via1 [mirror_strip $k] $mirror_track($net)
+}
+
+# gates: M3 and M4 from the top contacts, M5 from the bottom ones
+hwire m2 $mirror_gate_high [expr {[mirror_gate 7] - 0.15}] 26.15
+foreach f {7 8 13 14} {
+    via1 [mirror_gate $f] $mirror_gate_high h
+}
+hwire m2 $mirror_gate_low [expr {[mirror_gate 1] - 0.15}] [expr {[mirror_gate 20] + 0.15}]
+foreach f {1 2 3 4 5 6 9 10 11 12 15 16 17 18 19 20} {
+    via1 [mirror_gate $f] $mirror_gate_low h
+}
+
+# widen every gate contact for the metal area rule
+for {set f 0} {$f < 22} {incr f} {
+    foreach y [list $mirror_gate_low $mirror_gate_high] {
+        pad m1 [mirror_gate $f] $y 0.46 0.20
+    }
+}
+
+# tie the end dummies' gates to their outer sources
+foreach {f k} {0 0 21 22} {
+    set gate [mirror_gate $f]
+    set strip [mirror_strip $k]
+    rect m1 [expr {min($gate - 0.23, $strip - 0.13)}] [expr {$mirror_gate_low - 0.1}] \
+        [expr {max($gate + 0.23, $strip + 0.13)}] [expr {$mirror_gate_low + 0.1}]
+    rect m1 [expr {$strip - 0.13}] [expr {$mirror_gate_low - 0.08}] [expr {$strip + 0.13}] [expr {$mirror_y + 0.7}]
+}
+
+# ---------------------------------------------------------------- input pair
+# Two rows of 3u/0.5u PMOS fingers in one n-well tied to TAIL, ABBA over BAAB
+# with a dummy at each end of both rows. A is M1 (INN, drain ND), B is M2.
+set pair_x 16.0
+set pair_y 14.0
+device pair sg13_hv_pmos $pair_x $pair_y {w 3 l 0.5 nf 10 m 2 conn_gates 0 topc 1 botc 1
+    guard 1 viasrc 0 viadrn 0 viagate 0}
+proc pair_strip {k} { return [expr {$::pair_x + 0.51 + 0.88 * $k}] }
+proc pair_gate {f} { return [expr {$::pair_x + 0.95 + 0.88 * $f}] }
+set pair_rows [list \
+    [dict create base 0.0 drains {ND N1 N1 ND} a_gates {1 2 7 8} b_gates {3 4 5 6} \
+         a_contact 3.81 b_contact 0.37 dummy_contact 0.37 \
+         track [dict create TAIL 1.0 ND 1.7 N1 2.4]] \
+    [dict create base 3.92 drains {N1 ND ND N1} a_gates {3 4 5 6} b_gates {1 2 7 8} \
+         a_contact 4.29 b_contact 7.73 dummy_contact 7.73 \
+         track [dict create N1 5.7 ND 6.4 TAIL 7.1]]]
+
+# gate tracks: INP below and above the pair, INN between its rows
+set inp_low [expr {$pair_y + 0.37}]
+set inp_high [expr {$pair_y + 7.73}]
+set inn_mid [expr {$pair_y + 4.05}]
+hwire m2 $inp_low 0 [expr {[pair_gate 8] + 0.15}]
+hwire m2 $inp_high 14.35 [expr {[pair_gate 8] + 0.15}]
+rect m2 [expr {[pair_gate 1] - 0.15}] [expr {$pair_y + 3.66}] [expr {[pair_gate 8] + 0.15}] [expr {$pair_y + 4.44}]
+hwire m2 $inn_mid 0 [expr {[pair_gate 1] - 0.1}] 0.3
+vwire m3 14.5 [expr {$inp_low - 0.15}] [expr {$inp_high + 0.15}]
+via2 14.5 $inp_low
+via2 14.5 $inp_high
+port INP m2 0 [expr {$inp_low - 0.1}] 0.3 [expr {$inp_low + 0.1}]
+port INN m2 0 [expr {$inn_mid - 0.15}] 0.3 [expr {$inn_mid + 0.15}]
+
+foreach row $pair_rows {
+    dict with row {}
+    set ends [dict create TAIL [expr {$trunk(TAIL) + 0.15}] ND 26.15 N1 27.15]
+    dict for {net y} $track {
+        set y [expr {$pair_y + $y}]
+        set start [expr {$net eq "TAIL" ? $pair_x - 0.15 : [pair_strip 2] - 0.15}]
+        hwire m2 $y $start [dict get $ends $net]
+    }
+
+    # sources, well tie and drains
+    set tail_y [expr {$pair_y + [dict get $track TAIL]}]
+    foreach k {0 1 3 5 7 9 10} {
+        via1 [pair_strip $k] $tail_y
+    }
+    via1 $pair_x $tail_y
+    via2 $trunk(TAIL) $tail_y
+    foreach net $drains k {2 4 6 8} {
+        via1 [pair_strip $k] [expr {$pair_y + [dict get $track $net]}]
+    }
+    via2 26.0 [expr {$pair_y + [dict get $track ND]}]
+    via2 27.0 [expr {$pair_y + [dict get $track N1]}]
+
+    # gates, every contact widened for the metal area rule
+    for {set f 0} {$f < 10} {incr f} {
+        foreach y {0.37 3.81 4.29 7.73} {
+            pad m1 [pair_gate $f] [expr {$pair_y + $y}] 0.46 0.20
+        }
+    }
+    foreach f $a_gates {
+        via1 [pair_gate $f] [expr {$pair_y + $a_contact}] h
+    }
+    foreach f $b_gates {
+        via1 [pair_gate $f] [expr {$pair_y + $b_contact}] h
+    }
+
+    # tie the end dummies' gates to their outer sources
+    set contact [expr {$pair_y + $dummy_contact}]
+    set strip_end [expr {$dummy_contact < 1 ? $pair_y + $base + 0.8 : $pair_y + $base + 3.4}]
+    foreach {f k} {0 0 9 10} {
+        set gate [pair_gate $f]
+        set strip [pair_strip $k]
+        rect m1 [expr {min($gate - 0.23, $strip - 0.13)}] [expr {$contact - 0.1}] \
+            [expr {max($gate + 0.23, $strip + 0.13)}] [expr {$contact + 0.1}]
+        vwire m1 $strip $contact $strip_end 0.26
+    }
+}
+
+# ND and N1 risers from the pair down to the mirror
+vwire m3 26.0 [expr {$mirror_track(ND) - 0.15}] [expr {$pair_y + 6.55}] 0.3
+vwire m3 27.0 [expr {$mirror_gate_low - 0.15}] 34.6 0.3
+via2 26.0 $mirror_track(ND)
+via2 26.0 $mirror_gate_high
+via2 27.0 $mirror_track(N1)
+via2 27.0 $mirror_gate_low
+
+# ---------------------------------------------------------------- bus gate
+# MBN and MBP sit on the BUS edge. BUS takes the inner strips, so the bus
+# sees as little junction as the fingers allow.
+set mbn_x 50.0
+set mbp_x 56.5
+set gate_y 2.0
+device mbn sg13_hv_nmos $mbn_x $gate_y {w 5 l 0.45 nf 2 m 1 conn_gates 1 topc 1 botc 1
+    guard 1 viasrc 0 viadrn 0 viagate 0}
+device mbp sg13_hv_pmos $mbp_x $gate_y {w 5 l 0.4 nf 4 m 1 conn_gates 1 topc 1 botc 1
+    guard 1 viasrc 0 viadrn 0 viagate 0}
+proc mbn_strip {k} { return [expr {$::mbn_x + 0.51 + 0.83 * $k}] }
+proc mbp_strip {k} { return [expr {$::mbp_x + 0.51 + 0.78 * $k}] }
+set bus_y 3.0
+set bus_out_y 5.0
+set bus_gate_y [expr {$gate_y + 5.81}]
+
+# BUS and OUT
+hwire m2 $bus_y [expr {[mbn_strip 1] - 0.15}] [expr {[mbp_strip 3] + 0.15}]
+hwire m2 $bus_out_y [expr {$trunk(OUT) - 0.15}] [expr {[mbp_strip 4] + 0.15}]
+via1 [mbn_strip 1] $bus_y
+via1 [mbp_strip 1] $bus_y
+via1 [mbp_strip 3] $bus_y
+foreach x [list [mbn_strip 0] [mbn_strip 2] [mbp_strip 0] [mbp_strip 2] [mbp_strip 4]] {
+    via1 $x $bus_out_y
+}
+via2 $trunk(OUT) $bus_out_y
+via2 55.0 $bus_y
+vwire m3 55.0 0 [expr {$bus_y + 0.15}]
+port BUS m3 54.9 0 55.1 0.3
+
+# SEL and SEL_B down to the bottom edge
+foreach {x end net} [list [mbn_strip 1] 53.5 SEL [mbp_strip 2] 61.5 SEL_B] {
+    via1 $x $bus_gate_y h
+    hwire m2 $bus_gate_y [expr {$x - 0.15}] [expr {$end + 0.15}]
+    via2 $end $bus_gate_y
+    vwire m3 $end 0 [expr {$bus_gate_y + 0.15}]
+    port $net m3 [expr {$end - 0.1}] 0 [expr {$end + 0.1}] 0.3
+}
+
+# substrate and well ties
+stack14 $mbn_x 6.2
+stack14 $mbp_x 7.4
+
+# ---------------------------------------------------------------- nulling resistor
+set rz_x 40.0
+set rz_y 1.0
+device rz rppd $rz_x $rz_y {w 1 l 6 bar 0}
+set rz_low [list [expr {$rz_x + 1.06}] [expr {$rz_y + 0.75}]]
+set rz_high [list [expr {$rz_x + 1.06}] [expr {$rz_y + 7.23}]]
+stack14 $rz_x 6.2
+
+# OUT end
+hwire m2 [lindex $rz_low 1] [expr {[lindex $rz_low 0] - 0.3}] [expr {$trunk(OUT) + 0.15}]
+via2 $trunk(OUT) [lindex $rz_low 1]
+
+# NZ end up to Cc's bottom plate
+set nz_x [lindex $rz_high 0]
+via2 $nz_x [lindex $rz_high 1]
+
+# OUT trunk down to its port
+vwire m3 $trunk(OUT) 0 70.45 0.4
+port OUT m3 [expr {$trunk(OUT) - 0.1}] 0 [expr {$trunk(OUT) + 0.1}] 0.3
+
+# ---------------------------------------------------------------- unit array
+# 350 PMOS units of 2u/2u in 25 rows of 14 fingers on one VBP gate line.
+# Each drain strip serves two units. MT0 sits at the center, M6 around it, and
+# MT1 on the diagonals where (row + drain) is a multiple of 5, which spreads it
+# evenly with its centroid on the array's center.
+set array_x 7.0
+set array_y 30.0
+set rows 25
+set row_pitch 2.94
+device units sg13_hv_pmos $array_x $array_y [list w 2 l 2 nf 14 m $rows conn_gates 1 topc 1 botc 1 \
+    guard 1 viasrc 0 viadrn 0 viagate 100]
+proc array_strip {k} { return [expr {$::array_x + 0.51 + 2.38 * $k}] }
+set array_right [expr {$array_x + 34.34}]
+
+proc unit_net {row drain} {
+    if {$row == 12 && $drain == 3} {
+        return TAIL
+    }
+    if {($row == 12 && ($drain == 2 || $drain == 4)) || (($row == 11 || $row == 13) && $drain == 3)} {
+        return OUT
+    }
+    if {($row + $drain) % 5 == 0} {
+        return TAIL_SW
+    }
+    return OUT_SW
+}
+
+# track of each drain net in a row; row 12 has no MT1, so TAIL takes its track
+set track_offset(VDD) 0.825
+set track_offset(TAIL_SW) 1.235
+set track_offset(TAIL) 1.235
+set track_offset(OUT_SW) 1.645
+set track_offset(OUT) 2.055
+
+set unit_count [dict create]
+for {set row 0} {$row < $rows} {incr row} {
+    set base [expr {$array_y + $row * $row_pitch}]
+
+    # both gate lines of the row to the VBP trunk
+    foreach offset {0.37 2.81} {
+        rect m2 4.35 [expr {$base + $offset - 0.145}] [array_strip 0] [expr {$base + $offset + 0.145}]
+        via2 4.5 [expr {$base + $offset}]
+    }
+
+    # sources to the VDD rail, through the well tie
+    set y [expr {$base + $track_offset(VDD)}]
+    hwire m2 $y 1.0 [expr {[array_strip 14] + 0.15}]
+    stack24 1.2 $y
+    via1 $array_x $y
+    for {set k 0} {$k <= 14} {incr k 2} {
+        via1 [array_strip $k] $y
+    }
+
+    # drains to their trunks
+    set nets {}
+    for {set drain 0} {$drain < 7} {incr drain} {
+        set net [unit_net $row $drain]
+        dict incr unit_count $net 2
+        via1 [array_strip [expr {2 * $drain + 1}]] [expr {$base + $track_offset($net)}]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    foreach net $nets {
+        set y [expr {$base + $track_offset($net)}]
+        hwire m2 $y [expr {[array_strip 1] - 0.15}] [expr {$trunk($net) + 0.15}]
+        via2 $trunk($net) $y
+    }
+}
+# check the units of each leg against the schematic
+foreach {net units} {TAIL 2 TAIL_SW 68 OUT 8 OUT_SW 272} {
+    if {[dict get $unit_count $net] != $units} {
+        error "the unit array gives $net [dict get $unit_count $net] units, not $units"
+    }
+}
+
+# trunks
+set array_top [expr {$array_y + ($rows - 1) * $row_pitch}]
+vwire m3 4.5 [expr {$array_y + 0.2}] 117.15 0.4
+vwire m3 $trunk(TAIL_SW) [expr {$array_y + 1.0}] [expr {$array_top + 2.2}] 0.4
+vwire m3 $trunk(OUT_SW) [expr {$array_y + 1.4}] [expr {$array_top + 2.2}] 0.4
+vwire m3 $trunk(TAIL) [expr {$pair_y + 0.85}] [expr {$array_y + 12 * $row_pitch + 1.4}] 0.4
+
+# ---------------------------------------------------------------- mode switches
+# MST and MS2 stand beside the array at the drain side, in wells tied to the
+# array's own well ring.
+set mst_x 48.0
+set ms2_x 54.5
+set switch_y 31.8
+device mst sg13_hv_pmos $mst_x $switch_y {w 10 l 0.4 nf 2 m 1 conn_gates 1 topc 1 botc 1
+    guard 1 viasrc 0 viadrn 0 viagate 0}
+device ms2 sg13_hv_pmos $ms2_x $switch_y {w 10 l 0.4 nf 8 m 1 conn_gates 1 topc 1 botc 1
+    guard 1 viasrc 0 viadrn 0 viagate 0}
+proc mst_strip {k} { return [expr {$::mst_x + 0.51 + 0.78 * $k}] }
+proc ms2_strip {k} { return [expr {$::ms2_x + 0.51 + 0.78 * $k}] }
+
+# legs to the switches, in the gaps between the array's rows
+foreach net {TAIL_SW TAIL OUT_SW OUT} row {0 1 2 3} {
+    set leg_y($net) [expr {$array_y + 2.91 + $row * $row_pitch}]
+}
+hwire m2 $leg_y(TAIL_SW) [expr {$trunk(TAIL_SW) - 0.15}] [expr {[mst_strip 2] + 0.15}]
+hwire m2 $leg_y(TAIL) [expr {$trunk(TAIL) - 0.15}] [expr {[mst_strip 1] + 0.15}]
+hwire m2 $leg_y(OUT_SW) [expr {$trunk(OUT_SW) - 0.15}] [expr {[ms2_strip 8] + 0.15}]
+hwire m2 $leg_y(OUT) [expr {$trunk(OUT) - 0.15}] [expr {[ms2_strip 7] + 0.15}]
+foreach net {TAIL_SW TAIL OUT_SW OUT} {
+    via2 $trunk($net) $leg_y($net)
+}
+via1 [mst_strip 0] $leg_y(TAIL_SW)
+via1 [mst_strip 2] $leg_y(TAIL_SW)
+via1 [mst_strip 1] $leg_y(TAIL)
+foreach k {0 2 4 6 8} {
+    via1 [ms2_strip $k] $leg_y(OUT_SW)
+}
+foreach k {1 3 5 7} {
+    via1 [ms2_strip $k] $leg_y(OUT)
+}
+
+# well rings to the array's ring
+hwire m1 $switch_y [expr {$array_right - 0.08}] [expr {$mst_x + 0.08}] 0.3
+hwire m1 $switch_y [expr {$mst_x + 2.5}] [expr {$ms2_x + 0.08}] 0.3
+
+# MODE and MODE_B tracks to the right edge
+set mode_track(MODE_B) 43.6
+set mode_track(MODE) 44.6
+foreach net {MODE_B MODE} {
+    hwire m2 $mode_track($net) 47.5 $cell_width
+    port $net m2 [expr {$cell_width - 0.3}] [expr {$mode_track($net) - 0.1}] $cell_width [expr {$mode_track($net) + 0.1}]
+}
+
+# leg switch gates: the net that closes each switch in high-current mode
+set switch_gate [dict create MST MODE_B MS2 MODE_B]
+set switch_gate_x [dict create MST [mst_strip 1] MS2 [ms2_strip 4]]
+set switch_gate_y [expr {$switch_y + 10.81}]
+dict for {switch net} $switch_gate {
+    set x [dict get $switch_gate_x $switch]
+    via1 $x $switch_gate_y h
+    via2 $x $switch_gate_y
+    pad m2 $x $switch_gate_y 0.6 0.3
+    vwire m3 $x [expr {$switch_gate_y - 0.15}] [expr {$mode_track($net) + 0.15}]
+    via2 $x $mode_track($net)
+}
+
+# ---------------------------------------------------------------- Miller capacitor
+# Cc lies over the unit array: top plate N1 on TopMetal1, bottom plate NZ on
+# Metal5. Both plates leave the MIM before they drop, so no via lands under it.
+set cc_x 8.0
+set cc_y 36.0
+device cc cap_cmim $cc_x $cc_y {w 28 l 28}
+
+# top plate down to the N1 riser
+rect m6 26.0 33.8 28.0 37.0
+via5 27.0 34.6
+via4 27.0 34.6
+via3 27.0 34.6
+
+# bottom plate out to the NZ riser
+rect m5 [expr {$cc_x + 29.0}] 36.6 39.0 37.4
+via4 38.6 37.0
+hwire m4 37.0 38.4 [expr {$nz_x + 0.2}] 0.4
+via3 $nz_x 37.0
+vwire m3 $nz_x [expr {[lindex $rz_high 1] - 0.15}] 37.2 0.3
+
+# ---------------------------------------------------------------- VBP charge compensation
+set ck_x 8.0
+set ck_y 106.0
+device ck cap_cmim $ck_x $ck_y {w 7.8 l 7.8}
+
+# top plate to the VBP trunk, and VBP to the left edge
+rect m6 3.5 108.5 9.0 110.5
+via5 4.5 109.5
+via4 4.5 109.5
+via3 4.5 109.5
+via2 4.5 117.0
+hwire m2 117.0 0 4.65
+port VBP m2 0 116.9 0.3 117.1
+
+# bottom plate to the MODE track
+set mode_x 65.0
+rect m5 [expr {$ck_x + 8.8}] 106.6 19.0 107.4
+via4 18.6 107.0
+via3 18.6 107.0
+via2 18.6 107.0
+hwire m2 107.0 18.45 [expr {$mode_x + 0.15}]
+via2 $mode_x 107.0
+vwire m3 $mode_x [expr {$mode_track(MODE) - 0.15}] 107.15
+via2 $mode_x $mode_track(MODE)
+
+# ---------------------------------------------------------------- write
+# Magic leaves EXTBlock off rppd, so it is added to the GDS around the
+# resistor's poly, 0.18 um beyond it as the kit's PCell draws it.
+gds write $out_dir/sh_amp.gds
+
+proc gds_real {bytes} {
+    binary scan $bytes cu1cu7 head mantissa
+    set value 0.0
+    foreach byte $mantissa {
+        set value [expr {$value * 256.0 + $byte}]
+    }
+    set value [expr {$value / pow(2, 56) * pow(16, ($head & 0x7f) - 64)}]
+    return [expr {$head & 0x80 ? -$value : $value}]
+}
+
+proc gds_add_box {file cell layer datatype x1 y1 x2 y2} {
+    set channel [open $file rb]
+    set data [read $channel]
+    close $channel
+    set offset 0
+    set inside 0
+    set scale 0
+    while {$offset < [string length $data]} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            error "$file: bad record at byte $offset"
+        }
+        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        if {$type == 0x03} {
+            set scale [expr {1e-6 / [gds_real [string range $body 8 15]]}]
+        } elseif {$type == 0x06} {
+            set inside [expr {[string trimright $body "\0"] eq $cell}]
+        } elseif {$type == 0x07 && $inside} {
+            set points {}
+            foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+                lappend points [expr {round($x * $scale)}] [expr {round($y * $scale)}]
+            }
+            set element [binary format Scc 4 8 0]
+            append element [binary format SccS 6 13 2 $layer]
+            append element [binary format SccS 6 14 2 $datatype]
+            append element [binary format SccI* 44 16 3 $points]
+            append element [binary format Scc 4 17 0]
+            set data [string range $data 0 [expr {$offset - 1}]]$element[string range $data $offset end]
+            set channel [open $file wb]
+            puts -nonewline $channel $data
+            close $channel
+            return
+        }
+        incr offset $length
+    }
+    error "$file: no cell $cell"
+}
+
+set resistor_poly [list [expr {$rz_x + 0.56}] [expr {$rz_y + 0.56}] [expr {$rz_x + 1.56}] [expr {$rz_y + 7.42}]]
+lassign $resistor_poly x1 y1 x2 y2
+gds_add_box $out_dir/sh_amp.gds sh_amp 111 0 \
+    [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+puts "sh_amp: wrote $out_dir/sh_amp.gds, $cell_width x $cell_height um"
+quit -noprompt

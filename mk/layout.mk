@@ -1,0 +1,14 @@
+# Drawn S&H core
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sh_amp.gds
+
+# draw the cell in Magic from its script
+# Magic reads stdin once the script stops, so an error in the script ends the
+# run at end of file, and the log must show the script's last line.
+build/layout/sh_amp.gds: layout/sh_amp.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_amp.tcl </dev/null >build/layout/sh_amp.log 2>&1; \
+	grep '^sh_amp: wrote' build/layout/sh_amp.log || { tail -20 build/layout/sh_amp.log; rm -f $@; exit 1; }
