@@ -35,7 +35,7 @@ signoff: all
 	done
 
 # measurement scripts and the sequencer
-TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia
+TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia test-bus-gate
 test: $(TESTS)
 
 test-channel-error:

@@ -1,10 +1,5 @@
 # S&H op-amp core
 
-# Run in Magic with the kit's rc file from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sh_amp.tcl
-# It writes build/layout/sh_amp.gds. Coordinates are in um, with the cell's
-# lower left corner at the origin, BUS at the bottom edge and VDD on the left.
-
 # set up a fresh cell
 set out_dir build/layout
 file mkdir $out_dir
@@ -13,12 +8,12 @@ drc off
 load sh_amp -force
 box values 0 0 0 0
 
-# cell outline and rails
+# cell outline, in um from the lower left corner; BUS is on the bottom edge
 set cell_width 70.0
 set cell_height 118.5
 set rail_width 2.4
 
-# ---------------------------------------------------------------- helpers
+# helpers
 
 # paint a rectangle
 proc rect {layer x1 y1 x2 y2} {
@@ -107,7 +102,7 @@ proc port {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# ---------------------------------------------------------------- rails
+# rails
 rect m4 0 0 $rail_width $cell_height
 rect m4 [expr {$cell_width - $rail_width}] 0 $cell_width $cell_height
 port VDD m4 0 [expr {$cell_height - 1}] $rail_width $cell_height
@@ -123,7 +118,7 @@ set trunk(OUT_SW) 44.0
 set trunk(OUT) 45.0
 set trunk(TAIL) 46.0
 
-# ---------------------------------------------------------------- mirror and stage-2 driver
+# mirror and stage-2 driver
 # One row of 2u/0.5u NMOS fingers: a dummy at each end, then ten drains, each
 # shared by two fingers. M3 and M4 sit symmetrically among the M5 drains, so
 # M5 runs at the mirror's current density.
@@ -184,7 +179,7 @@ foreach {f k} {0 0 21 22} {
     rect m1 [expr {$strip - 0.13}] [expr {$mirror_gate_low - 0.08}] [expr {$strip + 0.13}] [expr {$mirror_y + 0.7}]
 }
 
-# ---------------------------------------------------------------- input pair
+# input pair
 # Two rows of 3u/0.5u PMOS fingers in one n-well tied to TAIL, ABBA over BAAB
 # with a dummy at each end of both rows. A is M1 (INN, drain ND), B is M2.
 set pair_x 16.0
@@ -270,7 +265,7 @@ via2 26.0 $mirror_gate_high
 via2 27.0 $mirror_track(N1)
 via2 27.0 $mirror_gate_low
 
-# ---------------------------------------------------------------- bus gate
+# bus gate
 # MBN and MBP sit on the BUS edge. BUS takes the inner strips, so the bus
 # sees as little junction as the fingers allow.
 set mbn_x 50.0
@@ -313,7 +308,7 @@ foreach {x end net} [list [mbn_strip 1] 53.5 SEL [mbp_strip 2] 61.5 SEL_B] {
 stack14 $mbn_x 6.2
 stack14 $mbp_x 7.4
 
-# ---------------------------------------------------------------- nulling resistor
+# nulling resistor
 set rz_x 40.0
 set rz_y 1.0
 device rz rppd $rz_x $rz_y {w 1 l 6 bar 0}
@@ -333,7 +328,7 @@ via2 $nz_x [lindex $rz_high 1]
 vwire m3 $trunk(OUT) 0 70.45 0.4
 port OUT m3 [expr {$trunk(OUT) - 0.1}] 0 [expr {$trunk(OUT) + 0.1}] 0.3
 
-# ---------------------------------------------------------------- unit array
+# unit array
 # 350 PMOS units of 2u/2u in 25 rows of 14 fingers on one VBP gate line.
 # Each drain strip serves two units. MT0 sits at the center, M6 around it, and
 # MT1 on the diagonals where (row + drain) is a multiple of 5, which spreads it
@@ -416,7 +411,7 @@ vwire m3 $trunk(TAIL_SW) [expr {$array_y + 1.0}] [expr {$array_top + 2.2}] 0.4
 vwire m3 $trunk(OUT_SW) [expr {$array_y + 1.4}] [expr {$array_top + 2.2}] 0.4
 vwire m3 $trunk(TAIL) [expr {$pair_y + 0.85}] [expr {$array_y + 12 * $row_pitch + 1.4}] 0.4
 
-# ---------------------------------------------------------------- mode switches
+# mode switches
 # MST and MS2 stand beside the array at the drain side, in wells tied to the
 # array's own well ring.
 set mst_x 48.0
@@ -475,7 +470,7 @@ dict for {switch net} $switch_gate {
     via2 $x $mode_track($net)
 }
 
-# ---------------------------------------------------------------- Miller capacitor
+# Miller capacitor
 # Cc lies over the unit array: top plate N1 on TopMetal1, bottom plate NZ on
 # Metal5. Both plates leave the MIM before they drop, so no via lands under it.
 set cc_x 8.0
@@ -495,7 +490,7 @@ hwire m4 37.0 38.4 [expr {$nz_x + 0.2}] 0.4
 via3 $nz_x 37.0
 vwire m3 $nz_x [expr {[lindex $rz_high 1] - 0.15}] 37.2 0.3
 
-# ---------------------------------------------------------------- VBP charge compensation
+# VBP charge compensation
 set ck_x 8.0
 set ck_y 106.0
 device ck cap_cmim $ck_x $ck_y {w 7.8 l 7.8}
@@ -520,7 +515,7 @@ via2 $mode_x 107.0
 vwire m3 $mode_x [expr {$mode_track(MODE) - 0.15}] 107.15
 via2 $mode_x $mode_track(MODE)
 
-# ---------------------------------------------------------------- write
+# write
 # Magic leaves EXTBlock off rppd, so it is added to the GDS around the
 # resistor's poly, 0.18 um beyond it as the kit's PCell draws it.
 gds write $out_dir/sh_amp.gds

@@ -2,6 +2,8 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+.PHONY: layout
+
 layout: build/layout/sh_amp.gds
 
 # draw the cell in Magic from its script
@@ -12,3 +14,10 @@ build/layout/sh_amp.gds: layout/sh_amp.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_amp.tcl </dev/null >build/layout/sh_amp.log 2>&1; \
 	grep '^sh_amp: wrote' build/layout/sh_amp.log || { tail -20 build/layout/sh_amp.log; rm -f $@; exit 1; }
+
+.PHONY: plots
+
+# picture of the drawn core for the documents
+plots: doc/sh_amp_layout.png
+doc/sh_amp_layout.png: build/layout/sh_amp.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd cell=sh_amp -rd png=$@
