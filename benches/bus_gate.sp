@@ -5,8 +5,10 @@ vdd vdd 0 {vdd}
 vcm vcm_src 0 1.5
 rcm vcm_src vcm 1k
 
-* leave the op-amp's legs off
-rvbp vdd vbp 1k
+* bias the op-amp's legs from a unit diode and a poly resistor, about 1 uA
+* The core alone is judged here, so the bias is made of the kit's devices.
+xdiode vbp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+xrbias vbp 0 0 rppd w=0.5u l=4000u m=1 b=0
 
 * hold mode, bus gate open
 vmode mode_src 0 0
@@ -18,10 +20,8 @@ rsel sel_src sel 200
 vselb selb_src 0 {vdd}
 rselb selb_src sel_b 200
 
-* hold OUT at 1.5 V, as the held output of a channel is
-vout out_src 0 1.5
-rout out_src out 1k
-xamp vdd 0 vcm vcm out bus sel sel_b mode mode_b vbp sh_amp
+* hold OUT at VCM as a follower, as the held output of a channel
+xamp vdd 0 vcm out out bus sel sel_b mode mode_b vbp sh_amp
 
 * drive the bus at the level under test
 vbus bus_src 0 dc 1.5 ac 1
