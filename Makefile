@@ -12,7 +12,7 @@ export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 .PHONY: all netlist layout sim signoff test test-channel-error clean
 
 
-all: netlist rtl layout
+all: netlist rtl layout extracted
 
 # netlist every leaf cell
 netlist: $(NETLISTS)
@@ -35,7 +35,7 @@ signoff: all
 	done
 
 # measurement scripts and the sequencer
-TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia test-bus-gate
+TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia test-bus-gate test-merge-fingers
 test: $(TESTS)
 
 test-channel-error:

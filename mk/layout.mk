@@ -21,3 +21,16 @@ build/layout/sh_amp.gds: layout/sh_amp.tcl
 plots: doc/sh_amp_layout.png
 doc/sh_amp_layout.png: build/layout/sh_amp.gds scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd cell=sh_amp -rd png=$@
+
+.PHONY: extracted test-merge-fingers
+
+extracted: build/extracted/sh_amp_merged.spice
+
+# extract the core with Magic, then merge its parallel fingers for the channel benches
+build/extracted/sh_amp_merged.spice: build/layout/sh_amp.gds build/netlist/sh_amp.spice scripts/merge_fingers.tcl
+	signoff extract signoff/sh_amp.toml sh_amp
+	tclsh scripts/merge_fingers.tcl build/extracted/sh_amp.spice $@
+
+# known netlists through the finger merge
+test-merge-fingers:
+	tclsh tests/test_merge_fingers.tcl
