@@ -8,12 +8,10 @@ drc off
 load sh_amp -force
 box values 0 0 0 0
 
-# cell outline, in um from the lower left corner; BUS is on the bottom edge
+# size the cell in um from its lower left corner, BUS on the bottom edge
 set cell_width 70.0
 set cell_height 118.5
 set rail_width 2.4
-
-# helpers
 
 # paint a rectangle
 proc rect {layer x1 y1 x2 y2} {
@@ -21,7 +19,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# horizontal and vertical wires of a given width about a center line
+# draw wires of a given width about a center line
 proc hwire {layer y x1 x2 {width 0.2}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
@@ -31,13 +29,13 @@ proc vwire {layer x y1 y2 {width 0.2}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# pad about a point, width along x and height along y
+# paint a pad about a point, width along x and height along y
 proc pad {layer x y width height} {
     rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# one via1 cut; m1 runs vertically (v) or horizontally (h), m2 horizontally
+# drop a via1 cut; m1 runs vertically (v) or horizontally (h), m2 horizontally
 proc via1 {x y {m1 v}} {
     if {$m1 eq "v"} {
         pad m1 $x $y 0.22 0.30
@@ -48,14 +46,14 @@ proc via1 {x y {m1 v}} {
     pad via1 $x $y 0.20 0.20
 }
 
-# one via2 cut from a horizontal m2 wire to a vertical m3 wire
+# drop a via2 cut from a horizontal m2 wire to a vertical m3 wire
 proc via2 {x y} {
     pad m2 $x $y 0.30 0.20
     pad m3 $x $y 0.20 0.30
     pad via2 $x $y 0.20 0.20
 }
 
-# stacked cuts from m2 up to m4, with pads large enough for the area rules
+# stack cuts from m2 up to m4, with pads large enough for the area rules
 proc stack24 {x y} {
     pad m2 $x $y 0.40 0.40
     pad m3 $x $y 0.40 0.40
@@ -64,27 +62,27 @@ proc stack24 {x y} {
     pad via3 $x $y 0.20 0.20
 }
 
-# stacked cuts from m1 up to m4
+# stack cuts from m1 up to m4
 proc stack14 {x y {m1 v}} {
     via1 $x $y $m1
     stack24 $x $y
 }
 
-# cut from m3 up to m4
+# drop a via3 cut
 proc via3 {x y} {
     pad m3 $x $y 0.40 0.40
     pad m4 $x $y 0.40 0.40
     pad via3 $x $y 0.20 0.20
 }
 
-# cut from m4 up to m5
+# drop a via4 cut
 proc via4 {x y} {
     pad m4 $x $y 0.40 0.40
     pad m5 $x $y 0.40 0.40
     pad via4 $x $y 0.20 0.20
 }
 
-# TopVia1 from m5 up to TopMetal1 (m6); the m6 around it is drawn apart
+# drop a TopVia1 cut from m5; the TopMetal1 (m6) around it is drawn apart
 proc via5 {x y} {
     pad m5 $x $y 0.80 0.80
     pad via5 $x $y 0.62 0.62
@@ -102,26 +100,27 @@ proc port {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# rails
+# draw the rails
 rect m4 0 0 $rail_width $cell_height
 rect m4 [expr {$cell_width - $rail_width}] 0 $cell_width $cell_height
 port VDD m4 0 [expr {$cell_height - 1}] $rail_width $cell_height
 port VSS m4 [expr {$cell_width - $rail_width}] [expr {$cell_height - 1}] $cell_width $cell_height
 
-# VSS plate along the bottom, and a VDD strap to the bus gate's well
+# add a VSS plate along the bottom and a VDD strap to the bus gate's well
 rect m4 8.0 2.5 $cell_width 6.5
 hwire m4 7.4 0 56.7 0.6
 
-# trunks on m3 beside the unit array
+# place the m3 trunks beside the unit array
 set trunk(TAIL_SW) 43.0
 set trunk(OUT_SW) 44.0
 set trunk(OUT) 45.0
 set trunk(TAIL) 46.0
 
-# mirror and stage-2 driver
+# Mirror and stage-2 driver
 # One row of 2u/0.5u NMOS fingers: a dummy at each end, then ten drains, each
 # shared by two fingers. M3 and M4 sit symmetrically among the M5 drains, so
 # M5 runs at the mirror's current density.
+puts "sh_amp: mirror and stage-2 driver"
 set mirror_x 10.0
 set mirror_y 3.0
 device mirror sg13_hv_nmos $mirror_x $mirror_y {w 2 l 0.5 nf 22 m 1 conn_gates 0 topc 1 botc 1
@@ -136,7 +135,7 @@ set mirror_gate_high [expr {$mirror_y + 2.81}]
 proc mirror_strip {k} { return [expr {$::mirror_x + 0.51 + 0.88 * $k}] }
 proc mirror_gate {f} { return [expr {$::mirror_x + 0.95 + 0.88 * $f}] }
 
-# drain tracks, VSS reaching the plate on the left
+# run the drain tracks, VSS out to the plate on the left
 hwire m2 $mirror_track(VSS) 8.8 [mirror_strip 22]
 hwire m2 $mirror_track(OUT) [mirror_strip 2] [expr {$trunk(OUT) + 0.15}]
 hwire m2 $mirror_track(ND) [mirror_strip 8] 26.15
@@ -145,7 +144,7 @@ stack24 9.0 $mirror_track(VSS)
 via1 $mirror_x $mirror_track(VSS)
 via2 $trunk(OUT) $mirror_track(OUT)
 
-# sources and drains
+# contact the sources and drains
 foreach k {0 1 3 5 7 9 11 13 15 17 19 21 22} {
     via1 [mirror_strip $k] $mirror_track(VSS)
 }
@@ -153,7 +152,7 @@ foreach net $mirror_drains k {2 4 6 8 10 12 14 16 18 20} {
     via1 [mirror_strip $k] $mirror_track($net)
 }
 
-# gates: M3 and M4 from the top contacts, M5 from the bottom ones
+# wire M3 and M4 from the top gate contacts, M5 from the bottom ones
 hwire m2 $mirror_gate_high [expr {[mirror_gate 7] - 0.15}] 26.15
 foreach f {7 8 13 14} {
     via1 [mirror_gate $f] $mirror_gate_high h
@@ -179,9 +178,10 @@ foreach {f k} {0 0 21 22} {
     rect m1 [expr {$strip - 0.13}] [expr {$mirror_gate_low - 0.08}] [expr {$strip + 0.13}] [expr {$mirror_y + 0.7}]
 }
 
-# input pair
+# Input pair
 # Two rows of 3u/0.5u PMOS fingers in one n-well tied to TAIL, ABBA over BAAB
 # with a dummy at each end of both rows. A is M1 (INN, drain ND), B is M2.
+puts "sh_amp: input pair"
 set pair_x 16.0
 set pair_y 14.0
 device pair sg13_hv_pmos $pair_x $pair_y {w 3 l 0.5 nf 10 m 2 conn_gates 0 topc 1 botc 1
@@ -196,7 +196,7 @@ set pair_rows [list \
          a_contact 4.29 b_contact 7.73 dummy_contact 7.73 \
          track [dict create N1 5.7 ND 6.4 TAIL 7.1]]]
 
-# gate tracks: INP below and above the pair, INN between its rows
+# run INP below and above the pair and INN between its rows
 set inp_low [expr {$pair_y + 0.37}]
 set inp_high [expr {$pair_y + 7.73}]
 set inn_mid [expr {$pair_y + 4.05}]
@@ -219,7 +219,7 @@ foreach row $pair_rows {
         hwire m2 $y $start [dict get $ends $net]
     }
 
-    # sources, well tie and drains
+    # contact the sources, well tie and drains
     set tail_y [expr {$pair_y + [dict get $track TAIL]}]
     foreach k {0 1 3 5 7 9 10} {
         via1 [pair_strip $k] $tail_y
@@ -232,7 +232,7 @@ foreach row $pair_rows {
     via2 26.0 [expr {$pair_y + [dict get $track ND]}]
     via2 27.0 [expr {$pair_y + [dict get $track N1]}]
 
-    # gates, every contact widened for the metal area rule
+    # widen every gate contact for the metal area rule, then wire the gates
     for {set f 0} {$f < 10} {incr f} {
         foreach y {0.37 3.81 4.29 7.73} {
             pad m1 [pair_gate $f] [expr {$pair_y + $y}] 0.46 0.20
@@ -257,7 +257,7 @@ foreach row $pair_rows {
     }
 }
 
-# ND and N1 risers from the pair down to the mirror
+# drop ND and N1 from the pair to the mirror
 vwire m3 26.0 [expr {$mirror_track(ND) - 0.15}] [expr {$pair_y + 6.55}] 0.3
 vwire m3 27.0 [expr {$mirror_gate_low - 0.15}] 34.6 0.3
 via2 26.0 $mirror_track(ND)
@@ -265,9 +265,10 @@ via2 26.0 $mirror_gate_high
 via2 27.0 $mirror_track(N1)
 via2 27.0 $mirror_gate_low
 
-# bus gate
+# Bus gate
 # MBN and MBP sit on the BUS edge. BUS takes the inner strips, so the bus
 # sees as little junction as the fingers allow.
+puts "sh_amp: bus gate"
 set mbn_x 50.0
 set mbp_x 56.5
 set gate_y 2.0
@@ -281,7 +282,7 @@ set bus_y 3.0
 set bus_out_y 5.0
 set bus_gate_y [expr {$gate_y + 5.81}]
 
-# BUS and OUT
+# wire BUS and OUT
 hwire m2 $bus_y [expr {[mbn_strip 1] - 0.15}] [expr {[mbp_strip 3] + 0.15}]
 hwire m2 $bus_out_y [expr {$trunk(OUT) - 0.15}] [expr {[mbp_strip 4] + 0.15}]
 via1 [mbn_strip 1] $bus_y
@@ -295,7 +296,7 @@ via2 55.0 $bus_y
 vwire m3 55.0 0 [expr {$bus_y + 0.15}]
 port BUS m3 54.9 0 55.1 0.3
 
-# SEL and SEL_B down to the bottom edge
+# bring SEL and SEL_B down to the bottom edge
 foreach {x end net} [list [mbn_strip 1] 53.5 SEL [mbp_strip 2] 61.5 SEL_B] {
     via1 $x $bus_gate_y h
     hwire m2 $bus_gate_y [expr {$x - 0.15}] [expr {$end + 0.15}]
@@ -304,11 +305,12 @@ foreach {x end net} [list [mbn_strip 1] 53.5 SEL [mbp_strip 2] 61.5 SEL_B] {
     port $net m3 [expr {$end - 0.1}] 0 [expr {$end + 0.1}] 0.3
 }
 
-# substrate and well ties
+# tie the substrate ring and the well ring
 stack14 $mbn_x 6.2
 stack14 $mbp_x 7.4
 
-# nulling resistor
+# Nulling resistor
+puts "sh_amp: nulling resistor"
 set rz_x 40.0
 set rz_y 1.0
 device rz rppd $rz_x $rz_y {w 1 l 6 bar 0}
@@ -316,23 +318,24 @@ set rz_low [list [expr {$rz_x + 1.06}] [expr {$rz_y + 0.75}]]
 set rz_high [list [expr {$rz_x + 1.06}] [expr {$rz_y + 7.23}]]
 stack14 $rz_x 6.2
 
-# OUT end
+# wire the OUT end
 hwire m2 [lindex $rz_low 1] [expr {[lindex $rz_low 0] - 0.3}] [expr {$trunk(OUT) + 0.15}]
 via2 $trunk(OUT) [lindex $rz_low 1]
 
-# NZ end up to Cc's bottom plate
+# start the NZ end up to Cc's bottom plate
 set nz_x [lindex $rz_high 0]
 via2 $nz_x [lindex $rz_high 1]
 
-# OUT trunk down to its port
+# run the OUT trunk down to its port
 vwire m3 $trunk(OUT) 0 70.45 0.4
 port OUT m3 [expr {$trunk(OUT) - 0.1}] 0 [expr {$trunk(OUT) + 0.1}] 0.3
 
-# unit array
+# Unit array
 # 350 PMOS units of 2u/2u in 25 rows of 14 fingers on one VBP gate line.
 # Each drain strip serves two units. MT0 sits at the center, M6 around it, and
 # MT1 on the diagonals where (row + drain) is a multiple of 5, which spreads it
 # evenly with its centroid on the array's center.
+puts "sh_amp: unit array"
 set array_x 7.0
 set array_y 30.0
 set rows 25
@@ -355,7 +358,7 @@ proc unit_net {row drain} {
     return OUT_SW
 }
 
-# track of each drain net in a row; row 12 has no MT1, so TAIL takes its track
+# give each drain net its track in a row; row 12 has no MT1, so TAIL takes that track
 set track_offset(VDD) 0.825
 set track_offset(TAIL_SW) 1.235
 set track_offset(TAIL) 1.235
@@ -366,13 +369,13 @@ set unit_count [dict create]
 for {set row 0} {$row < $rows} {incr row} {
     set base [expr {$array_y + $row * $row_pitch}]
 
-    # both gate lines of the row to the VBP trunk
+    # join both gate lines of the row to the VBP trunk
     foreach offset {0.37 2.81} {
         rect m2 4.35 [expr {$base + $offset - 0.145}] [array_strip 0] [expr {$base + $offset + 0.145}]
         via2 4.5 [expr {$base + $offset}]
     }
 
-    # sources to the VDD rail, through the well tie
+    # take the sources to the VDD rail, through the well tie
     set y [expr {$base + $track_offset(VDD)}]
     hwire m2 $y 1.0 [expr {[array_strip 14] + 0.15}]
     stack24 1.2 $y
@@ -381,7 +384,7 @@ for {set row 0} {$row < $rows} {incr row} {
         via1 [array_strip $k] $y
     }
 
-    # drains to their trunks
+    # take the drains to their trunks
     set nets {}
     for {set drain 0} {$drain < 7} {incr drain} {
         set net [unit_net $row $drain]
@@ -397,6 +400,7 @@ for {set row 0} {$row < $rows} {incr row} {
         via2 $trunk($net) $y
     }
 }
+
 # check the units of each leg against the schematic
 foreach {net units} {TAIL 2 TAIL_SW 68 OUT 8 OUT_SW 272} {
     if {[dict get $unit_count $net] != $units} {
@@ -404,16 +408,17 @@ foreach {net units} {TAIL 2 TAIL_SW 68 OUT 8 OUT_SW 272} {
     }
 }
 
-# trunks
+# run the trunks
 set array_top [expr {$array_y + ($rows - 1) * $row_pitch}]
 vwire m3 4.5 [expr {$array_y + 0.2}] 117.15 0.4
 vwire m3 $trunk(TAIL_SW) [expr {$array_y + 1.0}] [expr {$array_top + 2.2}] 0.4
 vwire m3 $trunk(OUT_SW) [expr {$array_y + 1.4}] [expr {$array_top + 2.2}] 0.4
 vwire m3 $trunk(TAIL) [expr {$pair_y + 0.85}] [expr {$array_y + 12 * $row_pitch + 1.4}] 0.4
 
-# mode switches
+# Mode switches
 # MST and MS2 stand beside the array at the drain side, in wells tied to the
 # array's own well ring.
+puts "sh_amp: mode switches"
 set mst_x 48.0
 set ms2_x 54.5
 set switch_y 31.8
@@ -424,7 +429,7 @@ device ms2 sg13_hv_pmos $ms2_x $switch_y {w 10 l 0.4 nf 8 m 1 conn_gates 1 topc 
 proc mst_strip {k} { return [expr {$::mst_x + 0.51 + 0.78 * $k}] }
 proc ms2_strip {k} { return [expr {$::ms2_x + 0.51 + 0.78 * $k}] }
 
-# legs to the switches, in the gaps between the array's rows
+# run the legs to the switches in the gaps between the array's rows
 foreach net {TAIL_SW TAIL OUT_SW OUT} row {0 1 2 3} {
     set leg_y($net) [expr {$array_y + 2.91 + $row * $row_pitch}]
 }
@@ -445,11 +450,11 @@ foreach k {1 3 5 7} {
     via1 [ms2_strip $k] $leg_y(OUT)
 }
 
-# well rings to the array's ring
+# tie the well rings to the array's ring
 hwire m1 $switch_y [expr {$array_right - 0.08}] [expr {$mst_x + 0.08}] 0.3
 hwire m1 $switch_y [expr {$mst_x + 2.5}] [expr {$ms2_x + 0.08}] 0.3
 
-# MODE and MODE_B tracks to the right edge
+# run MODE and MODE_B to the right edge
 set mode_track(MODE_B) 43.6
 set mode_track(MODE) 44.6
 foreach net {MODE_B MODE} {
@@ -473,17 +478,18 @@ dict for {switch net} $switch_gate {
 # Miller capacitor
 # Cc lies over the unit array: top plate N1 on TopMetal1, bottom plate NZ on
 # Metal5. Both plates leave the MIM before they drop, so no via lands under it.
+puts "sh_amp: Miller capacitor"
 set cc_x 8.0
 set cc_y 36.0
 device cc cap_cmim $cc_x $cc_y {w 28 l 28}
 
-# top plate down to the N1 riser
+# take the top plate down to the N1 riser
 rect m6 26.0 33.8 28.0 37.0
 via5 27.0 34.6
 via4 27.0 34.6
 via3 27.0 34.6
 
-# bottom plate out to the NZ riser
+# take the bottom plate out to the NZ riser
 rect m5 [expr {$cc_x + 29.0}] 36.6 39.0 37.4
 via4 38.6 37.0
 hwire m4 37.0 38.4 [expr {$nz_x + 0.2}] 0.4
@@ -491,11 +497,12 @@ via3 $nz_x 37.0
 vwire m3 $nz_x [expr {[lindex $rz_high 1] - 0.15}] 37.2 0.3
 
 # VBP charge compensation
+puts "sh_amp: VBP charge compensation"
 set ck_x 8.0
 set ck_y 106.0
 device ck cap_cmim $ck_x $ck_y {w 7.8 l 7.8}
 
-# top plate to the VBP trunk, and VBP to the left edge
+# join the top plate to the VBP trunk, and VBP to the left edge
 rect m6 3.5 108.5 9.0 110.5
 via5 4.5 109.5
 via4 4.5 109.5
@@ -504,7 +511,7 @@ via2 4.5 117.0
 hwire m2 117.0 0 4.65
 port VBP m2 0 116.9 0.3 117.1
 
-# bottom plate to the MODE track
+# take the bottom plate to the MODE track
 set mode_x 65.0
 rect m5 [expr {$ck_x + 8.8}] 106.6 19.0 107.4
 via4 18.6 107.0
@@ -515,11 +522,12 @@ via2 $mode_x 107.0
 vwire m3 $mode_x [expr {$mode_track(MODE) - 0.15}] 107.15
 via2 $mode_x $mode_track(MODE)
 
-# write
+# write the GDS
 # Magic leaves EXTBlock off rppd, so it is added to the GDS around the
 # resistor's poly, 0.18 um beyond it as the kit's PCell draws it.
 gds write $out_dir/sh_amp.gds
 
+# read an 8-byte GDS real
 proc gds_real {bytes} {
     binary scan $bytes cu1cu7 head mantissa
     set value 0.0
@@ -530,6 +538,7 @@ proc gds_real {bytes} {
     return [expr {$head & 0x80 ? -$value : $value}]
 }
 
+# add a box to a cell of a GDS file, just before the cell's end
 proc gds_add_box {file cell layer datatype x1 y1 x2 y2} {
     set channel [open $file rb]
     set data [read $channel]
