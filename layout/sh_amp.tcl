@@ -3,6 +3,8 @@
 # set up a fresh cell
 set out_dir build/layout
 file mkdir $out_dir
+
+# fix the seed, so the generated cells keep their names from run to run
 random seed 1
 drc off
 load sh_amp -force

@@ -6,8 +6,6 @@
 # the schematic. Fingers with the same model, nets and size become one
 # instance with m, carrying the mean of their junction areas and perimeters,
 # so the totals stay exactly Magic's. Every other line is kept as it is.
-#
-#   tclsh scripts/merge_fingers.tcl MAGIC_NETLIST MERGED_NETLIST
 
 proc fail {message} {
     puts stderr "merge_fingers: error: $message"

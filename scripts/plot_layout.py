@@ -1,7 +1,6 @@
 # Layout picture of a drawn cell
-#
-# KLayout macros are Python or Ruby, so this one script is Python. Run it as
-#   klayout -zz -r scripts/plot_layout.py -rd gds=GDS -rd cell=CELL -rd png=PNG
+
+# KLayout runs macros in Python or Ruby only, so this script is not Tcl.
 
 import os
 
