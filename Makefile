@@ -9,10 +9,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: all netlist sim signoff test test-channel-error clean
+.PHONY: all netlist layout sim signoff test test-channel-error clean
 
 
-all: netlist rtl
+all: netlist rtl layout extracted
 
 # netlist every leaf cell
 netlist: $(NETLISTS)
@@ -35,7 +35,7 @@ signoff: all
 	done
 
 # measurement scripts and the sequencer
-TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia test-crossed
+TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia test-crossed test-bus-gate test-merge-fingers
 test: $(TESTS)
 
 test-channel-error:
