@@ -108,7 +108,7 @@ C {lab_pin.sym} 1520 -530 0 1 {name=l51 lab=OUT}
 C {lab_pin.sym} 1480 -500 0 0 {name=l52 lab=SEL}
 C {lab_pin.sym} 1520 -470 0 1 {name=l53 lab=BUS}
 C {lab_pin.sym} 1520 -500 0 1 {name=l54 lab=VSS}
-T {up to 350 Ohm with MBP, 12.5 fF on BUS when open} 1570 -510 0 0 0.25 0.25 {}
+T {up to 350 Ohm with MBP, about 11 fF on BUS when open} 1570 -510 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -360 0 0 {name=MBP l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -390 0 1 {name=l55 lab=BUS}
 C {lab_pin.sym} 1480 -360 0 0 {name=l56 lab=SEL_B}

@@ -19,6 +19,16 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **The time step moved the 1 mV exit.** A 1 ns step moved the settling time by up to 7 ns. The settle bench uses 0.5 ns, within 0.2 ns of a 0.05 ns run.
 - **m on a tgate instance.** ngspice 45 refuses `m` on an instance of a subcircuit that has no parameters ("Mismatch: 0 formal but 1 actual params"). Wider gates are parallel instances.
 
+## Drawn S&H core
+
+- **pSD.i and pSD.j on every PMOS and on MBN.** With gate contacts on one side only, the kit's generator left 0.22 um of pSD beyond the gate on the other side. Every device now has gate contacts at both ends.
+- **M1.d on 42 unused gate contacts** in the input pair and the mirror. Their Metal1 fell under the area rule. Every gate contact is now 0.46 um by 0.20 um.
+- **M2.d at the MODE switch gates.** The via landings on MST and MS2 were too small, and now have a larger Metal2 pad.
+- **M1.b notches** between the dummy-gate tie bars and the widened contacts. The bars now match the contact height and the strip edges.
+- **rppd without EXTBlock.** Magic writes Rz without layer 111/0, which the deck needs. The layout script adds the box to the GDS.
+- **Bus gate bench without an operating point at ss_cold.** With the op-amp unbiased, OUT sat at 1.08 V and the .op failed. The bench now biases the core from a kit diode and an rppd and holds OUT at VCM as a follower.
+- **Channel benches 20 times slower on the extracted core.** Magic lists the 408 fingers one by one, and settle took about 7 CPU minutes at tt. The channel configuration now simulates Magic's netlist with equal parallel fingers merged into 15 instances (scripts/merge_fingers.tcl), which gave 42.92 ns against 42.91 ns on the unmerged netlist at tt.
+
 ## CTIA
 
 - **Input pair in triode at VRST = 0.5 V.** The long-L mirror's Vgs of about 1.1 V sat above the pair's source. The pair's bulk went to VDD, which lifts the tail node by about 0.6 V.
