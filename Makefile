@@ -46,7 +46,8 @@ clean:
 
 -include mk/*.mk
 
-# two sequencers in one image for the channel_short bench
+# up to three group sequencers in one image, for the whole-channel benches
+# (a second d_cosim instance crashes ngspice)
 rtl: build/rtl/mode_seq_pair.vvp
 build/rtl/mode_seq_pair.vvp: rtl/mode_seq.sv benches/mode_seq_pair.sv
 	@mkdir -p $(@D)

@@ -1,75 +1,76 @@
-whole channel, one line, saturated neighbour before a group's first slot
+whole channel, one line, saturated neighbour before a group's first slot, and the longest hold
 
 .include ../spice/channel.spice
 .include mode_seq_pair.spice
+.include channel_bench.spice
 
-* line schedule
-* The neighbour takes the last slot of group 0 and the judged channel the
-* first slot of group 1, so the judged channel starts from a bus left at the
-* clamp level and from a bias that has had only the four cycles before
-* the slot to recover.
-.param tcyc=160n
-.param tline={434*tcyc}
-.param t0={10*tcyc}
-.param tslot_a={56*tcyc}
-.param tslot_b={55*tcyc}
-
-* supplies and references
-vdd vdd 0 {vdd}
-vddlv vdd_lv 0 {vdd_lv}
-vrst vrst_src 0 1.5
-rrst vrst_src vrst 1k
-vcm vcm_src 0 1.5
-rcm vcm_src vcm 1k
-vcllo cllo_src 0 0.35
-rcllo cllo_src vcllo 1k
-vclhi clhi_src 0 2.65
-rclhi clhi_src vclhi 1k
-
-* judged pixel near negative full scale, neighbour driven past the clamp
-vrefhi_a refhi_a 0 2.463
-xrref_a refhi_a det_a 0 rppd w=0.5e-6 l=1946e-6 m=1 b=0
-xrdet_a det_a detlo_a 0 rppd w=0.5e-6 l=1946e-6 m=1 b=0
-vdetlo_a detlo_a 0 0.5
-vrefhi_b refhi_b 0 2.580
-xrref_b refhi_b det_b 0 rppd w=0.5e-6 l=1946e-6 m=1 b=0
-xrdet_b det_b detlo_b 0 rppd w=0.5e-6 l=1946e-6 m=1 b=0
-vdetlo_b detlo_b 0 0.5
-
-* sequencers of groups 1 and 0
-vclk clk 0 PULSE(0 {vdd_lv} 0 1n 1n 79n {tcyc})
-vline line_start 0 PULSE(0 {vdd_lv} {t0-80n} 1n 1n 158n {tline})
-vrstn rst_n 0 PWL(0 0 300n 0 301n {vdd_lv})
-xseq vdd_lv 0 clk rst_n line_start vdd_lv 0 0 0 0 0 hc_a hc_b mode_seq_pair
-xdrv_a vdd vdd_lv 0 hc_a mode_a mode_a_b mode_drv
-xdrv_b vdd vdd_lv 0 hc_b mode_b mode_b_b mode_drv
-
-* channel clocks
+* line schedule and channel clocks
 .include line_clocks.spice
 
-* other channels of each group on MODE and MODE_B
-* 47 channels at 92 fF each and 0.7 pF of wire over 3.4 mm
-xother_mode_a mode_a 0 cparasitic c=5.0p
-xother_mode_a_b mode_a_b 0 cparasitic c=5.0p
-xother_mode_b mode_b 0 cparasitic c=5.0p
-xother_mode_b_b mode_b_b 0 cparasitic c=5.0p
+* Three channels share the bus, each in a group of its own.
+* b, the neighbour, is driven past the clamp and takes the last slot of group 0.
+* a, judged, takes the first slot of group 1, so it starts from a bus left at
+*   the clamp level and from a bias that has had only the four cycles before
+*   the slot to recover.
+* c, judged, takes slot 383, the last of group 7 and of the line. It holds from
+*   65.26 us in line 0 to its slot at 62.56 us in line 1 (67 us, the longest
+*   hold), and its MODE falls 0.48 us before the auto-zero of line 0.
+* Line 0 integrates and line 1 reads out.
+.param slot_a=48
+.param slot_b=47
+.param slot_c=383
+
+* judged pixels near both ends of the range, neighbour past the clamp
+vrefhi_a refhi_a 0 2.463
+vdetlo_a detlo_a 0 0.5
+xdet_a refhi_a det_a detlo_a detector_pair
+vrefhi_b refhi_b 0 2.580
+vdetlo_b detlo_b 0 0.5
+xdet_b refhi_b det_b detlo_b detector_pair
+vrefhi_c refhi_c 0 2.532
+vdetlo_c detlo_c 0 0.5
+xdet_c refhi_c det_c detlo_c detector_pair
+
+* sequencers of groups 1, 0 and 7
+xseq vdd_lv 0 clk rst_n line_start vdd_lv 0 0 0 0 0 vdd_lv vdd_lv vdd_lv hc_a hc_b hc_c mode_seq_pair
+xmode_a vdd vdd_lv 0 hc_a mode_a mode_a_b group_mode
+xmode_b vdd vdd_lv 0 hc_b mode_b mode_b_b group_mode
+xmode_c vdd vdd_lv 0 hc_c mode_c mode_c_b group_mode
+
+* bus slots
+xsel_a sel_a sel_a_b slot_clock k={slot_a}
+xsel_b sel_b sel_b_b slot_clock k={slot_b}
+xsel_c sel_c sel_c_b slot_clock k={slot_c}
 
 * channels and bus
 xa vdd 0 det_a vrst vcm vcllo vclhi rst rst_b int int_b smp smp_b az az_b flp flp_b sel_a sel_a_b mode_a mode_a_b bus channel
 xb vdd 0 det_b vrst vcm vcllo vclhi rst rst_b int int_b smp smp_b az az_b flp flp_b sel_b sel_b_b mode_b mode_b_b bus channel
-xbus bus 0 cap_cmim w=44.7e-6 l=44.7e-6 m=1
+xc vdd 0 det_c vrst vcm vcllo vclhi rst rst_b int int_b smp smp_b az az_b flp flp_b sel_c sel_c_b mode_c mode_c_b bus channel
+xbus bus held vcm vdd 0 output_bus channels=3
 
-* input of the next stage
-* The bus floats between slots, so the operating point needs this path.
-rnext bus vcm 1G
+.tran 5n {t0+tline+tslot(slot_c)+tcyc+0.1u} 0 50n
+.save v(bus) v(mode_a) v(mode_b) v(mode_c) v(xc.sh_out) i(vrefhi_a) i(vdetlo_a) i(vrefhi_c) i(vdetlo_c)
 
-.tran 5n {t0+tline+tslot_a+0.3u} 0 50n
-.save v(bus) v(mode_a) v(mode_b) i(vrefhi_a) i(vdetlo_a)
+* input charge of line 0, from RST opening to INT opening
+.meas tran charge_l0_a integ par('-i(vrefhi_a)-i(vdetlo_a)') from={t0+t_rst_open} to={t0+t_int_open}
+.meas tran charge_l0_c integ par('-i(vrefhi_c)-i(vdetlo_c)') from={t0+t_rst_open} to={t0+t_int_open}
 
-* input charge and bus value of the judged channel
-.meas tran charge_l0_a integ par('-i(vrefhi_a)-i(vdetlo_a)') from={t0+2.24u} to={t0+42.24u}
-.meas tran bus_l0_a find v(bus) at={t0+tline+tslot_a+tsel+120n}
-.meas tran neighbour_bus find v(bus) at={t0+tline+tslot_b+tsel+120n}
+* bus in line 1, 120 ns after SEL closes
+.meas tran bus_l0_a find v(bus) at={t0+tline+tslot(slot_a)+tsel+120n}
+.meas tran bus_l0_c find v(bus) at={t0+tline+tslot(slot_c)+tsel+120n}
+.meas tran neighbour_bus find v(bus) at={t0+tline+tslot(slot_b)+tsel+120n}
+
+* droop of the slot-383 channel, a diagnostic figure
+* Its held output once the hold loop has settled, 2 us after FLP closes in
+* line 0 (the output slews in hold mode for about 0.6 us at tt), against the
+* same output at the read-out (120 ns after SEL closes), and against the
+* output just before its MODE rises in line 1, which leaves out the
+* high-current offset.
+.meas tran held_c_start find v(xc.sh_out) at={t0+t_flp_close+2u}
+.meas tran held_c_read find v(xc.sh_out) at={t0+tline+tslot(slot_c)+tsel+120n}
+.meas tran held_c_hold find v(xc.sh_out) at={t0+tline+tslot(48*7-4)-10n}
+.meas tran droop_c_mv param='(held_c_read-held_c_start)*1e3'
+.meas tran droop_c_hold_mv param='(held_c_hold-held_c_start)*1e3'
 
 * references of the ideal transfer
 .meas tran cint param='cint_value'

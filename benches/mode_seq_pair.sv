@@ -1,16 +1,19 @@
-// Two group sequencers for one co-simulation
+// Group sequencers for one co-simulation
 
 `timescale 1ns / 1ps
 
-// ngspice runs one Icarus image a deck, so a bench with two groups wraps both here.
+// ngspice runs one Icarus image a deck, so a bench with several groups wraps
+// their sequencers here: up to three, one for each group input.
 module mode_seq_pair (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       line_start,
     input  logic [2:0] group_first,
     input  logic [2:0] group_second,
+    input  logic [2:0] group_third,
     output logic       hc_first,
-    output logic       hc_second
+    output logic       hc_second,
+    output logic       hc_third
 );
 
     mode_seq first (
@@ -27,6 +30,14 @@ module mode_seq_pair (
         .line_start(line_start),
         .group(group_second),
         .hc(hc_second)
+    );
+
+    mode_seq third (
+        .clk(clk),
+        .rst_n(rst_n),
+        .line_start(line_start),
+        .group(group_third),
+        .hc(hc_third)
     );
 
 endmodule

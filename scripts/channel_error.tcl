@@ -48,6 +48,14 @@ proc slot_errors {figures} {
     if {[dict size $errors] == 0} {
         error "no bus_* figure to judge"
     }
+    # A measure that failed prints no figure, so a charge without its bus
+    # value is a read-out that went missing, not a slot to leave out.
+    foreach name [lsort [dict keys $figures charge_*]] {
+        set slot [string range $name 7 end]
+        if {![dict exists $errors $slot]} {
+            error "figure bus_$slot is missing"
+        }
+    }
     return $errors
 }
 
