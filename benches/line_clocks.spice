@@ -1,7 +1,7 @@
 * Line clocks of the channel
 
-* The plan's timing table (architecture.md, "Operation in one line"). Cycle 0
-* of a line is the period that starts at the rising clock edge that samples
+* Timing as in "Column readout channel architecture", section "Operation in
+* one line". Cycle 0 of a line is the period that starts at the rising clock edge that samples
 * LINE_START high; a cycle is 160 ns and a line 434 cycles (69.44 us). Times
 * below count from the start of cycle 0 of their line.
 *

@@ -45,4 +45,7 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 
 - **The first slot of group 1 ran in hold mode.** channel_short wired the judged channel's group as 4 instead of 1, so its MODE never rose and the bus reached 1.03 V against 2.21 V. The group inputs were corrected. The run shows what a late MODE does to a slot.
 - **Time step too small at a SEL edge.** With SEL closing exactly 10 ns into slot 47, ngspice stopped at that edge in the second line of channel at tt. SEL now closes 10.3 ns into the slot.
+- **The S&H sampled while group 5 drove the bus.** Integration ended at 42.24 us, so AZ, FLP and SMP ran through slots 257 to 269, and a channel in slot 268 read 1.501 V against 0.795 V at tt. The line clocks now follow the plan's table, with sampling in the blanking after slot 383, and channel judges slot 268 (-4.2 mV at tt, schematic).
+- **AZ opened 80 ns early.** The first edit of the line clocks put AZ opening at 407 cycles (65.12 us) instead of 65.20 us, 80 ns into cycle 407. It was corrected before any judged run.
+- **Sequencer clock inside Icarus stopped ngspice.** Running the pixel clock inside the Icarus image cut a channel_short run to about 2 CPU minutes, but ngspice then stopped with a time step too small at random HC edges and corners. A dac_bridge or real_to_v output stage, d_cosim delays of 1 ns and 60 ns and a step guard bridge did not help. The benches keep the analog pixel clock, so a channel_short run takes 4.7 to 5.8 CPU minutes.
 - **A channel run took 5 minutes.** With `.tran 2n`, ngspice kept its step at 2 ns through the whole line. A 50 ns maximum step brought channel_short to about 2 minutes, with the slot edges still at breakpoints.
