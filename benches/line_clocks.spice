@@ -1,9 +1,9 @@
 * Line clocks of the channel
 
 * Timing as in "Column readout channel architecture", section "Operation in
-* one line". Cycle 0 of a line is the period that starts at the rising clock edge that samples
-* LINE_START high; a cycle is 160 ns and a line 434 cycles (69.44 us). Times
-* below count from the start of cycle 0 of their line.
+* one line". Cycle 0 of a line is the period that starts at the rising clock
+* edge that samples LINE_START high. A cycle is 160 ns and a line 434 cycles
+* (69.44 us). Times below count from the start of cycle 0 of their line.
 *
 *   slot k, SEL closed          cycle 8 + k, 10.3 ns into the cycle to its end
 *   RST and INT close           20.96 us (cycle 131)
