@@ -2,7 +2,7 @@
 
 indsh is the column readout channel of an uncooled microbolometer focal-plane array on IHP SG13G2, built from sg13_hv devices on a single 3.3 V supply (3.0 V to 3.6 V, -40 C to 85 C). A CTIA integrates the difference between the active bolometer current and its blind reference on a 2 pF cap_cmim. A flip-around sample-and-hold stores the result and drives the shared 3 pF output bus in the channel's own slot.
 
-The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). It idles in a hold mode and enters a high-current mode only while its group of 48 channels owns the bus, which is 12% of a line. With the sh_current figures at tt (9.98 uA and 350.8 uA), the op-amp averages 0.88 x 9.98 + 0.12 x 350.8 = 51 uA over a line, against 351 uA for an op-amp that stays in high-current mode.
+The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). It idles in a hold mode and enters a high-current mode only while its group of 48 channels owns the bus, which is 12% of a line. With the sh_current figures at tt on the extracted core (9.98 uA and 351.1 uA), the op-amp averages 0.88 x 9.98 + 0.12 x 351.1 = 51 uA over a line, against 351 uA for an op-amp that stays in high-current mode.
 
 ```
  detector pair       +-----------+         +--------------+         +-------------+
@@ -18,27 +18,45 @@ The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout 
 
 ## Results
 
-Every figure below is from the schematic with the kit's models, estimated wire loads and the real bias in each bench, made by `signoff sim signoff/channel.toml BENCH --corner tt` (tt: 3.3 V, 27 C). Nothing is drawn or extracted yet, and the real-number model is not written, so no figure comes from an extracted layout or from the model. `signoff run` in CI judges every row at tt, ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The column "Worst in CI" is the worst figure of that run on the schematic (.ci/run on a clean clone, SIGNOFF OPEN with only the unbuilt rows failing).
+The figures below come from one CI run (.ci/run on a clean clone at commit 6be27b9, empty HOME, 739 s on 8 cores), which ended with SIGNOFF OPEN for channel, where only the locked rows of the unbuilt model and sequencer benches failed, and SIGNOFF PASS for sh_amp. Every bench uses the kit's models and the real bias_gm. The S&H op-amp core (sh_amp) is simulated as its extracted layout wherever a bench holds it, which is every S&H and whole-channel bench. The other cells are schematics with estimated wire loads. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The real-number model is not written, so no figure comes from the model.
 
-| Row of the specification | Limit | tt | Worst in CI | Bench |
+| Row of the specification | Limit | tt | Worst in CI | View | Bench |
+|---|---|---|---|---|---|
+| Settling to 1 mV after a 2 V bus step | 120 ns, every corner | 42.8 ns | 58.1 ns, ss_cold | extracted core | settle |
+| Settling, stretch | 80 ns | 42.8 ns | 58.1 ns, ss_cold | extracted core | settle |
+| S&H op-amp current, hold mode | 12 uA, tt | 9.98 uA | tt only | extracted core | sh_current |
+| S&H op-amp current, high-current mode | 400 uA, tt | 351.1 uA | tt only | extracted core | sh_current |
+| Phase margin, high-current mode into the bus | 55 deg, every corner | 82.6 deg | 79.8 deg, ff_hot | extracted core | sh_loop |
+| Phase margin, hold mode (sampling and holding loops) | 55 deg, every corner | 72.9 deg | 72.5 deg, ff_hot | extracted core | sh_loop |
+| CTIA phase margin (reset and integrating loops) | 55 deg, every corner | 71.1 deg | 67.3 deg, ff_hot | schematic CTIA | ctia_loop |
+| Held-output shift over a mode cycle | 2 mV, every corner | 0.041 mV | 0.041 mV, tt | extracted core | mode_cycle |
+| The same over 8 mismatch samples | 2 mV, tt | | 0.052 mV, sample 4 | extracted core | mode_cycle |
+| CTIA integral nonlinearity over 2 V | 0.1%, every corner | 0.0049% | 0.0093%, ss_cold | schematic | ctia_ramp |
+| Channel output noise, estimated from .noise | 300 uV rms, tt | 256 uV | tt only | extracted core | noise |
+| Bias start-up after a 0.1 us or 100 us supply ramp | 10 us, every corner | 5.7 us | 6.6 us, ss_cold | schematic | startup |
+| Whole channel, three lines with the sequencer, slots 47 and 268 | 20 mV, tt | 4.2 mV | tt only | extracted core | channel |
+| Whole channel, first slot of group 1 after a saturated neighbour, and slot 383 | 20 mV, every corner | 4.3 mV | 6.8 mV, ff_hot | extracted core | channel_short |
+| The same over 6 mismatch samples | 20 mV, tt | | 7.9 mV, sample 1 | extracted core | channel_short |
+
+The project holds the plan's budgets to rows of its own, in signoff/channel.toml and signoff/sh_amp.toml:
+
+| Project row | Limit | tt | Worst in CI | Bench |
 |---|---|---|---|---|
-| Settling to 1 mV after a 2 V bus step | 120 ns, extracted, every corner | 44.9 ns (schematic) | 62.2 ns, ss_cold | settle |
-| Settling, stretch | 80 ns | 44.9 ns (schematic) | 62.2 ns, ss_cold | settle |
-| S&H op-amp current, hold mode | 12 uA, tt | 9.98 uA | tt only | sh_current |
-| S&H op-amp current, high-current mode | 400 uA, tt | 350.8 uA | tt only | sh_current |
-| Phase margin, high-current mode into the bus | 55 deg, every corner | 80.1 deg | 78.5 deg, ff_hot | sh_loop |
-| Phase margin, hold mode (sampling and holding loops) | 55 deg, every corner | 72.0 deg | 71.9 deg, ss_cold | sh_loop |
-| CTIA phase margin (reset and integrating loops) | 55 deg, every corner | 71.1 deg | 67.3 deg, ff_hot | ctia_loop |
-| Held-output shift over a mode cycle | 2 mV, extracted, every corner | 0.025 mV (schematic) | 0.030 mV, tt mismatch sample 2 | mode_cycle |
-| CTIA integral nonlinearity over 2 V | 0.1%, every corner | 0.0049% | 0.0093%, ss_cold | ctia_ramp |
-| Channel output noise, estimated from .noise | 300 uV rms, tt | 257 uV | tt only | noise |
-| Bias start-up after a 0.1 us or 100 us supply ramp | 10 us, every corner | 5.7 us | 6.6 us, ss_cold | startup |
-| Whole channel, three lines with the sequencer | 20 mV, tt | 4.9 mV | tt only | channel |
-| Whole channel, saturated neighbour, first slot of a group | 20 mV, every corner | 5.0 mV | 9.2 mV, tt mismatch sample 5 | channel_short |
+| First slot of a group against its later slots (VBP_SH recovery) | 0.5 mV, every corner | 0.25 mV | 0.39 mV, ff_hot | mode_cycle |
+| Open bus gate at BUS, worst of 0.5, 1.5 and 2.5 V | 40 fF, every corner | 11.1 fF | 11.4 fF, ss_cold | bus_gate (sh_amp alone, extracted) |
+| ctia_amp supply current with its limiters | 28 uA, tt | 26.6 uA | tt only | ctia_ramp |
+| Channel output noise target | 270 uV, tt | 256 uV | tt only | noise |
+| Bias current after the ramp against the conducting point | 3%, every corner | 7e-7% | 6e-4%, ss_cold | startup |
+| MODE and MODE_B edges into a group load of 5.1 pF | 10 ns, every corner | 2.4 ns | 3.2 ns, ss_cold | mode_drv |
+| MODE window from the sequencer in co-simulation | 0 errors | 0 | 0 | mode_drv |
 
-The rows of the real-number model and of the sequencer's bench, reset test and OpenROAD flow are not built yet. They stand in signoff/pending with every other open item, and CI prints that list.
+The drawn core passes the kit's DRC with no violation and matches its schematic in LVS (16 merged devices and 11 ports). It is 70.0 um wide and 118.5 um high. The picture is doc/sh_amp_layout.png, made by `make plots`.
 
-The noise estimate at tt splits into the integration window 135 uV (1/f part 103 uV, white part 88 uV), CTIA reset 59 uV, CTIA wideband at sampling 87 uV, S&H sampling 124 uV and the S&H op-amp on the bus 146 uV. ngspice has no periodic noise analysis, so these are estimates from .noise with the phases weighted by hand.
+In high-current mode the read-out sits below the held value by Toprak's equation 2.7 offset, which is independent of the input and is reversed when the op-amp returns to hold mode (mode_cycle, extracted core). offset_high_mv is -3.46 mV at tt, -2.44 mV at ss_cold and -4.85 mV at ff_hot, and spreads from -0.67 mV to -5.42 mV over the 8 mismatch samples at tt. The first slot of a group, read LEAD cycles after MODE rises, sits 0.12 mV to 0.39 mV further down. The slot-383 channel of channel_short loses 3.6 mV from its held value to its read-out at tt (5.0 mV at ff_hot), nearly all of it that offset, and less than 0.06 mV in hold mode.
+
+The noise estimate at tt splits into the integration window 135 uV (1/f part 103 uV, white part 88 uV), CTIA reset 59 uV, CTIA wideband at sampling 87 uV, S&H sampling 125 uV and the S&H op-amp on the bus 142 uV. ngspice has no periodic noise analysis, so these are estimates from .noise with the phases weighted by hand.
+
+Each block's shortest bench was also run once at the crossings of supply, temperature and process that the ranges allow (`make crossed`, configuration corners/crossed.toml, outside CI). Every row judged there was met, on the extracted core where a bench holds it. The table is doc/crossed_corners.md. The closest figures were first_slot at 0.32 mV (sf, 3.0 V, 85 C) and main_corners at 5.4 mV (ss, 3.6 V, 85 C). ctia_amp draws up to 30.6 uA at the hot crossings, against a budget that the project holds at tt only.
 
 ## Getting started
 
@@ -50,6 +68,8 @@ You need the tools below on the PATH and the IHP SG13G2 PDK under `PDK_ROOT` (de
 | ngspice 45 | every bench, with d_cosim and Icarus for the sequencer |
 | xschem | netlists of the leaf cells |
 | Icarus Verilog | the sequencer in co-simulation and its own bench |
+| Magic | the drawn S&H core, from layout/sh_amp.tcl, and its extraction |
+| Netgen, KLayout | LVS and DRC inside signoff, and the layout picture |
 | tclsh with tcllib | measurement scripts and their tests |
 
 Run the whole channel at typical, three lines with the sequencer in the loop, and print its error:
@@ -64,7 +84,7 @@ Run the tests of the measurement scripts, the bench measurements and the sequenc
 make test
 ```
 
-`make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after `make test` (.ci/run).
+`make all` netlists the leaf cells, builds the sequencer images, draws the S&H core into build/layout/sh_amp.gds and extracts it into build/extracted/. `make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after `make test` (.ci/run). `make crossed` runs the crossed corners and rewrites doc/crossed_corners.md, and `make plots` redraws doc/sh_amp_layout.png.
 
 ## Blocks
 
@@ -72,15 +92,18 @@ make test
 |---|---|---|
 | ctia_amp | xschem | two-stage Miller op-amp, PMOS input pair of 1000 um² each, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI, 26.6 uA at tt |
 | tgate | xschem | sg13_hv transmission gate, NMOS 1u/0.45u and PMOS 2u/0.4u, half-size dummies on both sides driven by the opposite phase |
-| sh_amp | xschem | two-mode Miller op-amp, PMOS pair at VCM, drain-side MODE switches in the tail and output-stage legs, bus transmission gate with dummies |
+| sh_amp | xschem, drawn | two-mode Miller op-amp, PMOS pair at VCM, drain-side MODE switches in the tail and output-stage legs, bus transmission gate (NMOS 10u/0.45u, PMOS 20u/0.4u) without dummies. Drawn in Magic by layout/sh_amp.tcl, 70 um by 118.5 um |
 | bias_gm | xschem | constant-gm beta multiplier (rppd) with start-up, one output branch for each op-amp at 1 uA |
 | mode_drv | xschem | level shifter from the 1.2 V logic and the MODE and MODE_B drivers of a group of 48 channels |
 | ctia | SPICE | ctia_amp, Cint of 2 pF, reset and integration gates |
 | sample_hold | SPICE | sh_amp, Ch of 2 pF, SMP, AZ and FLP gates |
 | channel | SPICE | ctia, sample_hold and bias_gm |
+| bus_load | SPICE | the open bus gates of the other channels of a group, for the benches |
 | mode_seq | SystemVerilog | raises HC 4 cycles before the group's first slot and drops it at the end of its last slot |
 
-The xschem symbols of the kit leave as, ad, ps and pd unset, so the kit's sg13_hv subcircuits compute the junction areas from w and ng. Every leaf cell carries cparasitic wire loads on its inner nets.
+The xschem symbols of the kit leave as, ad, ps and pd unset, so the kit's sg13_hv subcircuits compute the junction areas from w and ng. Every leaf cell but sh_amp carries cparasitic wire loads on its inner nets. sh_amp is simulated as Magic extracts it (capacitance only), with its equal parallel fingers merged by scripts/merge_fingers.tcl, because the 408 single fingers slow a transient about 20 times.
+
+The drawn core places the input pair in common centroid with end dummies in one n-well tied to TAIL, the mirror and the stage-2 driver interdigitated, and the tail and output legs as one array of 2u/2u units on one VBP gate line with the hold units in the middle. The MODE switches sit beside the array at the drain side, Cc and CK lie over the output stage, and the bus gate sits at the BUS edge.
 
 ## Ports
 
@@ -102,39 +125,47 @@ VRST and VCM are 1.5 V, VCLAMP_LO and VCLAMP_HI are 0.35 V and 2.65 V. The bench
 
 A line is 434 cycles of the 6.25 MHz pixel clock (69.44 us). Cycle 0 is the period that starts at the rising clock edge that samples LINE_START high. Times below count from the start of cycle 0.
 
-| Event | Time |
-|---|---|
-| RST and INT close (reset) | 0.16 us |
-| RST opens, integration starts | 2.24 us |
-| INT opens, integration ends (Tint = 40 us) | 42.24 us |
-| AZ closes, then FLP opens, then SMP closes (tracking) | 42.40, 42.50, 42.60 us |
-| AZ opens, then SMP opens, then FLP closes (hold) | 44.40, 44.43, 44.46 us |
-| MODE rises for group g | start of cycle 48g + 4 |
-| SEL closes in slot k, for 150 ns | cycle 8 + k, 10.3 ns into the cycle |
-| MODE falls for group g | end of cycle 48g + 55 |
+| Event | Cycle | Time |
+|---|---|---|
+| SEL closes in slot k of the previous line's samples, to the end of the cycle | 8 + k, k = 0 to 383 | 1.28 us + k x 0.16 us, 10.3 ns into the cycle |
+| MODE rises for group g | start of 48g + 4 | |
+| MODE falls for group g | end of 48g + 55 | |
+| RST and INT close (reset) | 131 | 20.96 us |
+| RST opens, integration starts | 144 | 23.04 us |
+| Last slot ends, group 7 MODE falls | end of 391 | 62.72 us |
+| INT opens, integration ends (Tint = 40 us) | 394 | 63.04 us |
+| AZ closes, then FLP opens, then SMP closes (tracking) | 395 | 63.20, 63.30, 63.40 us |
+| AZ opens, then SMP opens, then FLP closes (hold) | 407 | 65.20, 65.23, 65.26 us |
 
-The S&H op-amp runs open-loop only between AZ opening and FLP closing (60 ns). The held value of a line is read out in the next line, so the group windows and the bus kicks fall inside the next integration. Every clock swings to the supply of the corner with 1 ns edges through 200 Ohm.
+The S&H samples in the blanking after slot 383, so no SEL closes between AZ closing and FLP closing. The op-amp runs open-loop only between AZ opening and FLP closing (60 ns). The held value of a line is read out in the next line, so the group windows and the bus kicks fall inside the next line's reset and integration. The longest hold is that of slot 383, from 65.26 us to its slot 67 us later. Every clock swings to the supply of the corner with 1 ns edges through 200 Ohm.
 
 Bus settling is judged 120 ns after SEL closes. The next stage samples in the last 30 ns of the slot.
 
 ## Verification
 
-Each locked row has a bench of the same name in signoff/channel.toml, which is of kind models and includes signoff/channel.limits.toml, a byte-equal copy of the locked limits. The benches are plain ngspice decks in benches/, except noise, which is a Tcl command bench. Each bench instantiates bias_gm with its real mirror loads. The project adds rows of its own in signoff/channel.toml: the bias current after start-up against the conducting operating point (a bias stuck at leakage would otherwise pass the start-up time), and the MODE edges and window from the sequencer in co-simulation.
+Each locked row has a bench of the same name in signoff/channel.toml, which is of kind models and includes signoff/channel.limits.toml, a byte-equal copy of the locked limits. The benches are plain ngspice decks in benches/, except noise, which is a Tcl command bench. Each bench instantiates bias_gm with its real mirror loads. The project adds the rows listed under Results: the bias current after start-up against the conducting operating point (a bias stuck at leakage would otherwise pass the start-up time), the MODE edges and window from the sequencer in co-simulation, the first slot of a group, the CTIA current and the noise target. Every bus in a bench is the whole 3 pF that the driving channel sees: the open gates of the group's other 47 channels as real devices (bus_load, less the channels that the bench simulates), and a cap_cmim of 2.41 pF for the rest at 1.5 V.
+
+signoff/sh_amp.toml (kind analog, with the locked corners repeated) judges the drawn core alone: DRC in the kit's deck, LVS, extraction and the open bus gate's capacitance (benches/bus_gate.sp). signoff/channel.toml gives sh_amp its layout, so every bench that holds it simulates the extracted core.
 
 | Bench | What it runs |
 |---|---|
 | settle | two sample_hold cells on the 3 pF bus, one holding 0.5 V and one 2.5 V, both step directions |
 | sh_current | sample_hold in each mode, supply current from a transient |
 | sh_loop | the S&H loops broken for .ac, high-current into the bus, hold mode sampling and holding |
-| mode_cycle | a held output through hold, high-current, own slot and hold, with a neighbour at the clamp level |
+| mode_cycle | a held output through hold, high-current, own slot and hold, with a neighbour at the clamp level. It prints the shift, offset_high_mv (settled bias), offset_first_mv (LEAD cycles after MODE rises) and first_slot_mv |
 | ctia_loop | the reset and integrating loops broken with Tian probes |
-| ctia_ramp | a 2 V ramp at 100 nA to 130 nA from the detector pair, fitted by scripts/inl.tcl |
+| ctia_ramp | a 2 V ramp at 100 nA to 130 nA from the detector pair, fitted by scripts/inl.tcl, with the op-amp's supply current |
 | noise | .noise in each phase, combined by scripts/noise_combine.tcl |
 | startup | bias_gm from a discharged circuit with supply ramps of 0.1 us and 100 us |
 | mode_drv | mode_drv into 5.1 pF, driven by the bench and by mode_seq in co-simulation |
-| channel | mode_seq, mode_drv, two channels of group 0 in slots 0 and 47, three lines with six pixel values |
-| channel_short | two sequencers, a neighbour past the clamp in the last slot of group 0, the judged channel in the first slot of group 1 |
+| channel | mode_seq in co-simulation, mode_drv, channels in slot 47 (group 0) and slot 268 (group 5), three lines with six pixel values |
+| channel_short | three sequencers in one Icarus image, a neighbour past the clamp in slot 47, judged channels in slot 48 (first of group 1) and slot 383 (longest hold, group 7 MODE falling 0.48 us before the auto-zero), with the droop printed |
+| bus_gate | sh_amp alone with SEL open, the capacitance at BUS from a 1 MHz .ac at 0.5, 1.5 and 2.5 V (signoff/sh_amp.toml) |
 
 The whole-channel benches measure the input charge in the detector branches and compare the bus with VRST minus that charge over Cint, where Cint follows the kit's cap_carea at the corner (scripts/channel_error.tcl).
 
-The project's own review of the plan is in doc/design_review.rst, and the design failures met so far are in doc/failures.md.
+A whole-channel run starts in the previous line at cycle 397, while the S&H tracks, so that it holds a defined value before line 0 without an idle line. A channel_short run covers 138 us and takes about 5 CPU minutes, because the analog pixel clock keeps the time step short.
+
+Two planted faults show that the checks catch a designer's slip. tests/faults/leg_switches_on_mode.patch drives both leg switches from MODE instead of MODE_B, in the schematic and in the drawn core, and sh_current catches it (hold_current). tests/faults/mirror_drain_on_nd.patch joins the drain of M4 to ND in the layout script, and LVS of the drawn core catches it.
+
+The project's own review of the plan is in doc/design_review.rst, and the design failures met so far are in doc/failures.md. signoff/pending lists every part that is not built yet, and CI prints it.
