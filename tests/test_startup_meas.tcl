@@ -6,16 +6,8 @@ set work [file join $root build tests startup_meas]
 file mkdir $work
 
 # take the measurement block of the bench as it is
-set handle [open [file join $root benches startup.sp]]
-set bench [read $handle]
-close $handle
-set first [string first ".control" $bench]
-set last [string first ".endc" $bench]
-if {$first < 0 || $last < $first} {
-    puts "startup.sp has no .control block"
-    exit 1
-}
-set control [string range $bench $first [expr {$last + 4}]]
+source [file join $root tests bench_cases.tcl]
+set control [cases::control_block startup]
 
 # Build a deck whose branch currents are PWL sources with a known answer.
 # Each branch is {dc_amps {time_after_ramp_us amps ...}}, holding the last value to the end.
