@@ -37,14 +37,6 @@ xother_mode MODE VSS cparasitic c=5.0p
 xother_mode_b MODE_B VSS cparasitic c=5.0p
 .ends group_mode
 
-* output bus, 3 pF in all as the driving channel sees it
-* The open gates of the group's other 47 channels are real devices, less the
-* channels that a bench simulates on the bus (channels), whose own gates stand
-* in for theirs. 47 gates are 0.586 pF at tt and 1.5 V, and one cap_cmim makes
-* up the other 2.414 pF. The next stage's input (1 GOhm to VCM) gives the
-* floating bus a DC path for the operating point.
-.subckt output_bus BUS HELD VCM VDD VSS channels=1
-xgates BUS HELD VDD VSS bus_load gates={48-channels}
-xrest BUS VSS cap_cmim w=40.07u l=40.07u m=1
-rnext BUS VCM 1G
-.ends output_bus
+* input of the next stage
+* The bus floats between slots, so the operating point needs this path.
+rnext bus vcm 1G

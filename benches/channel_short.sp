@@ -46,7 +46,7 @@ xsel_c sel_c sel_c_b slot_clock k={slot_c}
 xa vdd 0 det_a vrst vcm vcllo vclhi rst rst_b int int_b smp smp_b az az_b flp flp_b sel_a sel_a_b mode_a mode_a_b bus channel
 xb vdd 0 det_b vrst vcm vcllo vclhi rst rst_b int int_b smp smp_b az az_b flp flp_b sel_b sel_b_b mode_b mode_b_b bus channel
 xc vdd 0 det_c vrst vcm vcllo vclhi rst rst_b int int_b smp smp_b az az_b flp flp_b sel_c sel_c_b mode_c mode_c_b bus channel
-xbus bus held vcm vdd 0 output_bus channels=3
+xbus bus held vdd 0 output_bus channels=3
 
 .tran 5n {t0+tline+tslot(slot_c)+tcyc+0.1u} 0 50n
 .save v(bus) v(mode_a) v(mode_b) v(mode_c) v(xc.sh_out) i(vrefhi_a) i(vdetlo_a) i(vrefhi_c) i(vdetlo_c)

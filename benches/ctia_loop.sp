@@ -72,8 +72,7 @@ vhold hold inn {(1-rst)*(level-1.5)}
 xwire NET VSS cparasitic c=15f
 xsh VDD VSS NET vcm vbp_sh smp smp_b az az_b flp flp_b sel sel_b mode mode_b
 + sh_out bus sample_hold
-xgates bus bus_src VDD VSS bus_load gates=47
-xbus bus VSS cap_cmim w=40.07u l=40.07u m=1
+xbus bus bus_src VDD VSS output_bus
 vbus bus_src VSS 1.5
 rbus bus_src bus 10k
 .ends loop_case

@@ -80,8 +80,7 @@ xsh_a vdd 0 vin_a vcm vbp_a smp smp_b az az_b flp flp_b sel_a sel_a_b mode mode_
 xsh_b vdd 0 vin_b vcm vbp_b smp smp_b az az_b flp flp_b sel_b sel_b_b mode mode_b out_b bus sample_hold
 
 * load the bus with the other 46 open gates and the rest of 3 pF
-xgates bus held vdd 0 bus_load gates=46
-xbus bus 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
+xbus bus held vdd 0 output_bus channels=2
 
 .control
 save v(out_a) v(vbp_a) v(xsh_a.inn) v(bus) v(vin_a_src) v(mode) v(vdd)

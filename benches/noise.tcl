@@ -95,8 +95,7 @@ vheld held_src 0 1.5
 rheld held_src held 1k
 [sh_clocks $smp $az $flp $sel $mode]
 xsh vdd 0 $vin vcm vbp_sh smp smp_b az az_b flp flp_b sel sel_b mode mode_b sh_out bus $cell
-xgates bus held vdd 0 bus_load gates=47
-xbus bus 0 cap_cmim w=40.07u l=40.07u m=1
+xbus bus held vdd 0 output_bus
 $holder
 "
 }

@@ -60,11 +60,7 @@ xsh_a vdd 0 vin_a vcm vbp_a smp smp_b az az_b flp flp_b sel_a sel_a_b mode mode_
 xsh_b vdd 0 vin_b vcm vbp_b smp smp_b az az_b flp flp_b sel_b sel_b_b mode mode_b out_b bus sample_hold
 
 * load the bus with the rest of the group
-* The driving channel sees the other cell's open gate and 46 more. Those 47
-* gates are 0.586 pF at 1.5 V (a 1 MHz .ac of bus_load at tt), and the
-* cap_cmim of 2.414 pF makes up the 3 pF.
-xgates bus held vdd 0 bus_load gates=46
-xbus bus 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
+xbus bus held vdd 0 output_bus channels=2
 
 .control
 save v(bus) v(sel_a) v(sel_b) v(vdd)

@@ -53,15 +53,13 @@ vheld held_src 0 1.5
 * held level, and is open at the frequencies of interest.
 xhigh_lo vdd 0 cm_src in_src inn_amp_high_lo inn_net_high_lo out_high_lo bus_high_lo loop_case
 + mode=1 sel=1 flp=1
-xbus_high_lo bus_high_lo 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
-xgates_high_lo bus_high_lo held_high_lo vdd 0 bus_load gates=47
+xbus_high_lo bus_high_lo held_high_lo vdd 0 output_bus
 rheld_high_lo held_src held_high_lo 1k
 ldc_high_lo out_high_lo dc_high_lo 1g
 vdc_high_lo dc_high_lo inn_net_high_lo -1
 xhigh_hi vdd 0 cm_src in_src inn_amp_high_hi inn_net_high_hi out_high_hi bus_high_hi loop_case
 + mode=1 sel=1 flp=1
-xbus_high_hi bus_high_hi 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
-xgates_high_hi bus_high_hi held_high_hi vdd 0 bus_load gates=47
+xbus_high_hi bus_high_hi held_high_hi vdd 0 output_bus
 rheld_high_hi held_src held_high_hi 1k
 ldc_high_hi out_high_hi dc_high_hi 1g
 vdc_high_hi dc_high_hi inn_net_high_hi 1
@@ -69,16 +67,14 @@ vdc_high_hi dc_high_hi inn_net_high_hi 1
 * hold 0.5 V and 2.5 V in hold mode, bus held by another channel
 xhold_lo vdd 0 cm_src in_src inn_amp_hold_lo inn_net_hold_lo out_hold_lo bus_hold_lo loop_case
 + flp=1
-xbus_hold_lo bus_hold_lo 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
-xgates_hold_lo bus_hold_lo held_hold_lo vdd 0 bus_load gates=47
+xbus_hold_lo bus_hold_lo held_hold_lo vdd 0 output_bus
 rheld_hold_lo held_src held_hold_lo 1k
 rbus_hold_lo bus_src bus_hold_lo 1k
 ldc_hold_lo out_hold_lo dc_hold_lo 1g
 vdc_hold_lo dc_hold_lo inn_net_hold_lo -1
 xhold_hi vdd 0 cm_src in_src inn_amp_hold_hi inn_net_hold_hi out_hold_hi bus_hold_hi loop_case
 + flp=1
-xbus_hold_hi bus_hold_hi 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
-xgates_hold_hi bus_hold_hi held_hold_hi vdd 0 bus_load gates=47
+xbus_hold_hi bus_hold_hi held_hold_hi vdd 0 output_bus
 rheld_hold_hi held_src held_hold_hi 1k
 rbus_hold_hi bus_src bus_hold_hi 1k
 ldc_hold_hi out_hold_hi dc_hold_hi 1g
@@ -87,8 +83,7 @@ vdc_hold_hi dc_hold_hi inn_net_hold_hi 1
 * sample in hold mode, AZ closing the loop
 xsample vdd 0 cm_src in_src inn_amp_sample inn_net_sample out_sample bus_sample loop_case
 + az=1 smp=1
-xbus_sample bus_sample 0 cap_cmim w=40.07e-6 l=40.07e-6 m=1
-xgates_sample bus_sample held_sample vdd 0 bus_load gates=47
+xbus_sample bus_sample held_sample vdd 0 output_bus
 rheld_sample held_src held_sample 1k
 rbus_sample bus_src bus_sample 1k
 
