@@ -2,8 +2,8 @@
 # Parallel finger merge
 
 # Magic's netlist of the drawn S&H core holds every finger as its own
-# transistor, about 400 of them, which makes a transient 15 times slower than
-# the schematic. Fingers with the same model, nets and size become one
+# transistor, about 400 of them, which makes a transient about 20 times slower
+# than the schematic. Fingers with the same model, nets and size become one
 # instance with m, carrying the mean of their junction areas and perimeters,
 # so the totals stay exactly Magic's. Every other line is kept as it is.
 
@@ -93,10 +93,9 @@ foreach line $lines {
         lappend output [list group $key]
     }
     dict set groups $key count [expr {[dict get $groups $key count] + 1}]
-    dict set groups $key ad [expr {[dict get $groups $key ad] + $ad}]
-    dict set groups $key as [expr {[dict get $groups $key as] + $as}]
-    dict set groups $key pd [expr {[dict get $groups $key pd] + $pd}]
-    dict set groups $key ps [expr {[dict get $groups $key ps] + $ps}]
+    foreach junction {ad as pd ps} {
+        dict set groups $key $junction [expr {[dict get $groups $key $junction] + [set $junction]}]
+    }
 }
 if {$transistors == 0 || $ends != 1} {
     fail "$source holds $transistors transistors and $ends subcircuit ends"
