@@ -88,7 +88,7 @@ the project now and the run that shows it.
      - channel_short of about a minute, the model bench of one .ac and one
        transient, planted faults aimed at short rows.
      - CI time printed by .ci/run
-     - Printed by every CI run. The first whole run took 312 s on 8 cores. With slot 383, the 47-gate loads, the drawn core and two planted faults it took 739 s. The model bench and two planted faults are not built yet.
+     - Printed by every CI run. The first whole run took 312 s on 8 cores. With slot 383, the 47-gate loads, the drawn core and two planted faults it took 912 s. The model bench and two planted faults are not built yet.
    * - S1
      - A bias that never starts sits at leakage, which is also its final
        current, so the start-up time is near zero and passes.
@@ -129,7 +129,7 @@ The first cut was read as netlists, benches and waveforms, and each case below
 was run as a copy of the project's own benches. A reviewer who had no part in
 the plan then read the specification and the revised plan by hand calculation
 and added L6 to L9. The figures in the status column come from the CI run at
-commit 6be27b9 unless another run is named.
+commit e0da051 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ commit 6be27b9 unless another run is named.
      - low
      - CI runs on 8 cores.
      - CI time printed by .ci/run
-     - 739 s on 8 cores. channel_short takes about 5 CPU minutes a run
+     - 912 s on 8 cores. channel_short takes about 5 CPU minutes a run
        against the plan's 2, because a run covers 138 us with the analog
        pixel clock. A clock inside the Icarus image stopped ngspice (see the
        failure notes).

@@ -18,7 +18,7 @@ The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout 
 
 ## Results
 
-The figures below come from one CI run (.ci/run on a clean clone at commit 6be27b9, empty HOME, 739 s on 8 cores), which ended with SIGNOFF OPEN for channel, where only the locked rows of the unbuilt model and sequencer benches failed, and SIGNOFF PASS for sh_amp. Every bench uses the kit's models and the real bias_gm. The S&H op-amp core (sh_amp) is simulated as its extracted layout wherever a bench holds it, which is every S&H and whole-channel bench. The other cells are schematics with estimated wire loads. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The real-number model is not written, so no figure comes from the model.
+The figures below come from one CI run (.ci/run on a clean clone at commit e0da051, empty HOME, 912 s on 8 cores), which ended with SIGNOFF OPEN for channel, where only the locked rows of the unbuilt model and sequencer benches failed, and SIGNOFF PASS for sh_amp. Every bench uses the kit's models and the real bias_gm. The S&H op-amp core (sh_amp) is simulated as its extracted layout wherever a bench holds it, which is every S&H and whole-channel bench. The other cells are schematics with estimated wire loads. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The real-number model is not written, so no figure comes from the model.
 
 | Row of the specification | Limit | tt | Worst in CI | View | Bench |
 |---|---|---|---|---|---|
