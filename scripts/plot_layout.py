@@ -26,5 +26,7 @@ while not layer.at_end():
 view.select_cell_path([view.cellview(0).layout().cell(cell).cell_index()], 0)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 560, 950)
+# image size in pixels: -rd size=WIDTHxHEIGHT, tall for the S&H core by default
+width, height = (int(side) for side in globals().get("size", "560x950").split("x"))
+view.save_image(png, width, height)
 print(f"plot_layout: wrote {png}")
