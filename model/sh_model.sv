@@ -23,6 +23,7 @@ module sh_model (
     real ugf_hold_mhz;
     real pm_hold_deg;
     real offset_high_mv;
+    real overshoot_high_mv;
     real mode_ns;
 
     real mode_rise_ns = 0.0;
@@ -40,7 +41,7 @@ module sh_model (
         int file;
         int line_number;
         int index;
-        bit [9:0] seen;
+        bit [10:0] seen;
 
         if (!$value$plusargs("sh_params=%s", path))
             $fatal(1, "sh_model: no parameter file, give +sh_params=FILE");
@@ -65,6 +66,7 @@ module sh_model (
             else if (name == "pm_hold_deg") begin index = 7; pm_hold_deg = value; end
             else if (name == "offset_high_mv") begin index = 8; offset_high_mv = value; end
             else if (name == "mode_ns") begin index = 9; mode_ns = value; end
+            else if (name == "overshoot_high_mv") begin index = 10; overshoot_high_mv = value; end
             else $fatal(1, "sh_model: %s line %0d names no parameter of the model: %s", path, line_number, name);
             if (seen[index])
                 $fatal(1, "sh_model: %s gives %s twice", path, name);
@@ -75,8 +77,8 @@ module sh_model (
         if (seen != '1)
             $fatal(1, "sh_model: %s lacks parameters (found mask %b)", path, seen);
         if (!(c_out_pf > 0.0 && c_bus_pf > 0.0 && slew_high_v_per_us > 0.0 && slew_hold_v_per_us > 0.0
-              && ugf_high_mhz > 0.0 && ugf_hold_mhz > 0.0 && mode_ns >= 0.0))
-            $fatal(1, "sh_model: %s holds a capacitance, slew, bandwidth or time that is not positive", path);
+              && ugf_high_mhz > 0.0 && ugf_hold_mhz > 0.0 && mode_ns >= 0.0 && overshoot_high_mv >= 0.0))
+            $fatal(1, "sh_model: %s holds a capacitance, slew, bandwidth, overshoot or time that is not positive", path);
         if (!(pm_high_deg > 0.0 && pm_high_deg < 90.0 && pm_hold_deg > 0.0 && pm_hold_deg < 90.0))
             $fatal(1, "sh_model: %s holds a phase margin outside 0 to 90 deg", path);
     end
@@ -119,16 +121,32 @@ module sh_model (
         real p2;
         real slew;
         real dt;
+        real direction;
+        bit recovering;
 
         // share charge between the settled output node and the bus
         v = (c_out_pf * target() + c_bus_pf * bus_in) / (c_out_pf + c_bus_pf);
         dvdt = 0.0;
         bus_out = v;
+        dt = 1e-9 * STEP_NS;
 
-        // integrate the two-pole loop with its slew limit
+        // In high-current mode the closure kicks the Miller node to its rail,
+        // so a step that the loop would slew runs at the full slew past its
+        // target until the node recovers, by overshoot_high_mv.
+        direction = target() >= v ? 1.0 : -1.0;
+        recovering = high_mode()
+            && 2.0 * PI * 1e6 * ugf_high_mhz * direction * (target() - v) > 1e6 * slew_high_v_per_us;
+        while (sel === 1'b1 && recovering) begin
+            #(STEP_NS);
+            v = v + dt * direction * 1e6 * slew_high_v_per_us;
+            bus_out = v;
+            if (direction * (v - target()) >= 1e-3 * overshoot_high_mv)
+                recovering = 1'b0;
+        end
+
+        // integrate the two-pole loop with its slew limit, from rest
         // The damping term is taken implicitly, so a far second pole (phase
         // margin near 90 deg) stays stable at this step and gives one pole.
-        dt = 1e-9 * STEP_NS;
         while (sel === 1'b1) begin
             #(STEP_NS);
             w0 = loop_w0();
