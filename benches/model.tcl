@@ -212,7 +212,7 @@ if {[catch {
         [model_fit::value_at $time $bus [expr {$closed_rise - $margin}]] [dict get $figures final_rise] 5.10e-6]
     set fall [model_fit::step_fit $time $bus $closed_fall \
         [model_fit::value_at $time $bus [expr {$closed_fall - $margin}]] [dict get $figures final_fall] 6.10e-6]
-    set slower [expr {[dict get $rise slew_v_per_us] <= [dict get $fall slew_v_per_us] ? "rise" : "fall"}]
+    set slower [model_fit::slower_step $rise $fall]
     if {$slower eq "rise"} {
         set closure $closed_rise
         set driver [dict get $steps v(out_b)]

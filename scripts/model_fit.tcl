@@ -253,6 +253,11 @@ proc model_fit::step_fit {times values closure before final until} {
         overshoot_v $overshoot]
 }
 
+# the step of lower slew, which the model takes for both directions
+proc model_fit::slower_step {first second} {
+    return [expr {[dict get $first slew_v_per_us] <= [dict get $second slew_v_per_us] ? "rise" : "fall"}]
+}
+
 # Output-node capacitance from the charge shared with the bus at closure:
 # c_out (v_out - v_start) = c_bus (v_start - v_bus), where the bus moves by jump.
 proc model_fit::output_capacitance {c_bus v_out v_bus jump} {

@@ -1,0 +1,174 @@
+#!/usr/bin/env tclsh
+# Line read-out table
+
+namespace eval line_readout {}
+
+# slots of a read-out: a list of {slot held_v read_v error_mv}
+proc line_readout::read_csv {path slots} {
+    if {![file readable $path]} {
+        error "no read-out $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "slot,held_v,read_v,error_mv"} {
+        error "$path does not start with the header slot,held_v,read_v,error_mv"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 4} {
+            error "$path line $number has [llength $fields] fields"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path line $number holds '$field'"
+            }
+        }
+        if {[lindex $fields 0] != $number - 2} {
+            error "$path line $number holds slot [lindex $fields 0], not [expr {$number - 2}]"
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] != $slots} {
+        error "$path holds [llength $rows] slots, not $slots"
+    }
+    return $rows
+}
+
+# one value of a parameter file
+proc line_readout::parameter {path name} {
+    if {![file readable $path]} {
+        error "no parameter file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name\\s+(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        error "$path gives no number for $name"
+    }
+    return $value
+}
+
+# Worst error, worst error less the offset, and the slots that miss the band
+# about their settled value (held value plus offset), all in mV.
+proc line_readout::summary {rows offset_mv band_mv} {
+    set worst ""
+    set worst_settled ""
+    set misses {}
+    foreach row $rows {
+        lassign $row slot held read error
+        set settled_error [expr {$error - $offset_mv}]
+        if {$worst eq "" || abs($error) > abs([lindex $worst 1])} {
+            set worst [list $slot $error]
+        }
+        if {$worst_settled eq "" || abs($settled_error) > abs([lindex $worst_settled 1])} {
+            set worst_settled [list $slot $settled_error]
+        }
+        if {abs($settled_error) > $band_mv} {
+            lappend misses $slot
+        }
+    }
+    return [dict create worst_slot [lindex $worst 0] worst_mv [lindex $worst 1] \
+        settled_slot [lindex $worst_settled 0] settled_mv [lindex $worst_settled 1] misses $misses]
+}
+
+# figures of a fit log line: "model CORNER: name=value, ..."
+proc line_readout::fit_figures {path corner} {
+    if {![file readable $path]} {
+        error "no fit log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^model $corner: (.*)$" $text -> list]} {
+        error "$path has no figures of the model bench at $corner"
+    }
+    set figures [dict create]
+    foreach item [split $list ,] {
+        if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# write the page from the runs in a folder
+proc line_readout::page {folder corners} {
+    set parameters {c_out_pf c_bus_pf slew_high_v_per_us slew_hold_v_per_us ugf_high_mhz pm_high_deg
+        ugf_hold_mhz pm_hold_deg offset_high_mv overshoot_high_mv mode_ns}
+    set results "| Corner | Transistors settle_ns | Model settle_ns | settle_error_pct | Worst error | Worst error less the offset | Slots outside 1 mV of their settled value |\n"
+    append results "|---|---|---|---|---|---|---|\n"
+    set table "| Parameter | [join $corners " | "] |\n|---|[string repeat ---| [llength $corners]]\n"
+    foreach name $parameters {
+        set values {}
+        foreach corner $corners {
+            lappend values [format %.4g [parameter [file join $folder $corner.params] $name]]
+        }
+        append table "| $name | [join $values " | "] |\n"
+    }
+    set missed_any 0
+    set slower_steps {}
+    foreach corner $corners {
+        set offset [parameter [file join $folder $corner.params] offset_high_mv]
+        set rows [read_csv [file join $folder $corner.csv] 384]
+        set summary [summary $rows $offset 1.0]
+        set fit [fit_figures [file join $folder $corner.fit.log] $corner]
+        lappend slower_steps [expr {[dict get $fit slew_rise_v_per_us] <= [dict get $fit slew_fall_v_per_us] ? "rising" : "falling"}]
+        set misses [dict get $summary misses]
+        set missed [expr {[llength $misses] == 0 ? "none" : "[llength $misses]: [join $misses {, }]"}]
+        if {[llength $misses] > 0} {
+            set missed_any 1
+        }
+        append results [format "| %s | %s ns | %s ns | %s%% | %.3f mV (slot %d) | %.4f mV (slot %d) | %s |\n" \
+            $corner [dict get $fit settle_ns] [dict get $fit model_settle_ns] [dict get $fit settle_error_pct] \
+            [dict get $summary worst_mv] [dict get $summary worst_slot] \
+            [dict get $summary settled_mv] [dict get $summary settled_slot] $missed]
+    }
+    if {$missed_any} {
+        append results "\nThe slots listed in the last column are still settling when they are read, so their error exceeds the offset by more than 1 mV.\n"
+    } else {
+        append results "\nEvery slot is within 1 mV of its settled value when it is read, at every corner, so the worst error is the high-current offset.\n"
+    }
+    set slower_steps [lsort -unique $slower_steps]
+    if {[llength $slower_steps] == 1} {
+        set slower "the $slower_steps one at every corner here"
+    } else {
+        set slower "which differs between the corners here"
+    }
+    return [string map [list @RESULTS@ $results @TABLE@ $table @SLOWER@ $slower] {# Line read-out on the S&H model
+
+This page is generated by make line (scripts/line_readout.tcl). Edit the script, not the page.
+
+The real-number model of the S&H (model/sh_model.sv) reads out a whole line of 384 slots in Icarus (model/line_tb.sv), once with the parameters fitted at each corner. Every channel holds its own level and drives the one 3 pF bus in its slot. The line follows the channel's timing. A cycle is 160 ns, slot k takes cycle 8 + k, and SEL is closed from 10.3 ns into the cycle to its end. A group's MODE rises 4 cycles before its first slot and falls at the end of its last slot. The held levels span 0.5 V to 2.5 V in a fixed-seed pattern, and every eighth slot starts a full-scale step up and back down between neighbouring slots.
+
+The bus is read 25 ps before SEL opens, at the end of each slot. The error is the read-out less the held value, which is the ideal transfer of the S&H. In high-current mode the model settles at the held value plus offset_high_mv, the offset that the transistors show in that mode, so the error less that offset tells you how far a slot is from settling. build/line/CORNER.csv holds every slot (slot, held_v, read_v, error_mv).
+
+## How the parameters are made
+
+Each corner's parameters come from one run of the model bench in the same make run (`signoff sim signoff/channel.toml model --corner CORNER --samples 0`), which simulates the extracted S&H core with the schematic bias and gates at that corner. Its transient repeats the settling bench's bus steps, from which it takes the slew, overshoot and output-node capacitance of the slower step, the hold-mode slew of the held outputs before MODE rises, and the high-current offset and mode time of a third channel. Its .ac gives the loop's unity-gain frequency and phase margin in each mode with the gate closed onto the bus, and the bus capacitance. The bench then runs the model on the same steps and compares the settling times (settle_error_pct, at most 10%).
+
+## Results
+
+@RESULTS@
+## Limits of the model
+
+The model takes the slower of the two bus steps (@SLOWER@) for both directions, so its other direction is slower than that of the transistors. It takes overshoot_high_mv from the 2 V step for every step that it slews, which makes smaller steps settle later than they would on the transistors. It does not show the shift of a group's first slot while VBP_SH recovers from the MODE edge (the first-slot row of the mode-cycle bench, under 0.5 mV), nor the kick that the MODE edge gives the held output, because SEL is open while MODE rises. mode_ns is the time after MODE rises until the held output stays within 1 mV of its high-mode level, which is far shorter than the 4 cycles of lead.
+
+## Fitted parameters
+
+@TABLE@}]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "line_readout.tcl"} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: line_readout.tcl FOLDER CORNER..."
+        exit 2
+    }
+    if {[catch {puts -nonewline [line_readout::page [lindex $argv 0] [lrange $argv 1 end]]} message]} {
+        puts stderr "line_readout: error: $message"
+        exit 1
+    }
+}
