@@ -99,20 +99,12 @@ module sh_model (
 
     // Closed loop of a one-pole op-amp with a second pole p2 = ugf tan(pm) in
     // unity feedback: w0^2 = ugf p2 and w0/Q = p2.
-    function automatic real loop_w0();
-        real ugf;
-        real pm;
-        ugf = 2.0 * PI * 1e6 * (high_mode() ? ugf_high_mhz : ugf_hold_mhz);
-        pm = PI / 180.0 * (high_mode() ? pm_high_deg : pm_hold_deg);
-        return $sqrt(ugf * ugf * $tan(pm));
+    function automatic real pole_two(real ugf_mhz, real pm_deg);
+        return 2.0 * PI * 1e6 * ugf_mhz * $tan(PI / 180.0 * pm_deg);
     endfunction
 
-    function automatic real loop_p2();
-        real ugf;
-        real pm;
-        ugf = 2.0 * PI * 1e6 * (high_mode() ? ugf_high_mhz : ugf_hold_mhz);
-        pm = PI / 180.0 * (high_mode() ? pm_high_deg : pm_hold_deg);
-        return ugf * $tan(pm);
+    function automatic real natural(real ugf_mhz, real pm_deg);
+        return $sqrt(2.0 * PI * 1e6 * ugf_mhz * pole_two(ugf_mhz, pm_deg));
     endfunction
 
     // drive the bus while the gate is closed
@@ -123,12 +115,21 @@ module sh_model (
         real dt;
         real direction;
         bit recovering;
+        bit high;
+        real w0_high;
+        real w0_hold;
+        real p2_high;
+        real p2_hold;
 
         // share charge between the settled output node and the bus
         v = (c_out_pf * target() + c_bus_pf * bus_in) / (c_out_pf + c_bus_pf);
         dvdt = 0.0;
         bus_out = v;
         dt = 1e-9 * STEP_NS;
+        w0_high = natural(ugf_high_mhz, pm_high_deg);
+        w0_hold = natural(ugf_hold_mhz, pm_hold_deg);
+        p2_high = pole_two(ugf_high_mhz, pm_high_deg);
+        p2_hold = pole_two(ugf_hold_mhz, pm_hold_deg);
 
         // In high-current mode the closure kicks the Miller node to its rail,
         // so a step that the loop would slew runs at the full slew past its
@@ -149,9 +150,10 @@ module sh_model (
         // margin near 90 deg) stays stable at this step and gives one pole.
         while (sel === 1'b1) begin
             #(STEP_NS);
-            w0 = loop_w0();
-            p2 = loop_p2();
-            slew = 1e6 * (high_mode() ? slew_high_v_per_us : slew_hold_v_per_us);
+            high = high_mode();
+            w0 = high ? w0_high : w0_hold;
+            p2 = high ? p2_high : p2_hold;
+            slew = 1e6 * (high ? slew_high_v_per_us : slew_hold_v_per_us);
             dvdt = (dvdt + dt * w0 * w0 * (target() - v)) / (1.0 + dt * p2);
             if (dvdt > slew) dvdt = slew;
             if (dvdt < -slew) dvdt = -slew;
