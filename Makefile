@@ -35,7 +35,7 @@ signoff: all
 	done
 
 # measurement scripts and the sequencer
-TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia test-crossed test-bus-gate test-merge-fingers
+TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia test-crossed test-bus-gate test-merge-fingers test-datasheet test-plots
 test: $(TESTS)
 
 test-channel-error:

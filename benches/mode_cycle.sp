@@ -142,6 +142,7 @@ let vbp_shift_mv = (vbp_early - vbp_settled)*1e3
 * report the figures, then diagnostics
 print shift_mv first_slot_mv inn_min_v inn_max_v vbp_recovery_ns
 print drift_mv offset_high_mv offset_first_mv vbp_shift_mv out_before out_after
+wrdata mode_cycle.dat v(out_a) v(mode)
 .endc
 
 .end

@@ -102,6 +102,7 @@ else
   let settle_ns = settle_fall_ns
 end
 print settle_ns settle_rise_ns settle_fall_ns
+wrdata settle.dat v(bus) v(sel_a) v(sel_b)
 .endc
 
 .end

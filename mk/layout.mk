@@ -15,13 +15,6 @@ build/layout/sh_amp.gds: layout/sh_amp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_amp.tcl </dev/null >build/layout/sh_amp.log 2>&1; \
 	grep '^sh_amp: wrote' build/layout/sh_amp.log || { tail -20 build/layout/sh_amp.log; rm -f $@; exit 1; }
 
-.PHONY: plots
-
-# picture of the drawn core for the documents
-plots: doc/sh_amp_layout.png
-doc/sh_amp_layout.png: build/layout/sh_amp.gds scripts/plot_layout.py
-	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd cell=sh_amp -rd png=$@
-
 .PHONY: extracted test-merge-fingers
 
 extracted: build/extracted/sh_amp_merged.spice

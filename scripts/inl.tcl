@@ -74,8 +74,8 @@ proc value_at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# fit a line over the first 2 V of the window, return INL and span
-proc ramp_inl {times values} {
+# fit a line over the first 2 V of the window
+proc ramp_fit {times values} {
     global window_start window_stop span_needed fall_allowed grid_points
     if {[lindex $times 0] > $window_start || [lindex $times end] < $window_stop} {
         fail "the record does not cover $window_start s to $window_stop s"
@@ -135,29 +135,45 @@ proc ramp_inl {times values} {
     }
     set slope [expr {($n * $sum_xy - $sum_x * $sum_y) / ($n * $sum_xx - $sum_x * $sum_x)}]
     set offset [expr {($sum_y - $slope * $sum_x) / $n}]
+    return [dict create grid $grid slope $slope offset $offset span $span \
+        fitted_us [expr {($end_time - $window_start) * 1e6}]]
+}
+
+# worst residual of the fit, return INL, span and fitted time
+proc ramp_inl {times values} {
+    global span_needed
+    set fit [ramp_fit $times $values]
+    set slope [dict get $fit slope]
+    set offset [dict get $fit offset]
     set worst 0.0
-    foreach {x y} $grid {
+    foreach {x y} [dict get $fit grid] {
         set residual [expr {abs($y - $offset - $slope * $x)}]
         if {$residual > $worst} {
             set worst $residual
         }
     }
-    return [list [expr {100.0 * $worst / $span_needed}] $span [expr {($end_time - $window_start) * 1e6}]]
+    return [list [expr {100.0 * $worst / $span_needed}] [dict get $fit span] [dict get $fit fitted_us]]
 }
 
-# read file-name pairs
-set pairs $argv
-if {[llength $pairs] == 0 || [llength $pairs] % 2 != 0} {
-    usage
-}
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
+proc main {pairs} {
+    global env
+    if {[llength $pairs] == 0 || [llength $pairs] % 2 != 0} {
+        usage
+    }
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
 
-# judge each ramp
-foreach {name figure} $pairs {
-    set path [file join $folder $name]
-    puts "inl: reading $path"
-    lassign [read_ramp $path] times values
-    lassign [ramp_inl $times $values] inl span fitted
-    puts [format "inl: %s rises %.4f V in the window, 2 V fitted over %.2f us" $name $span $fitted]
-    puts [format "%s = %.6f" $figure $inl]
+    # judge each ramp
+    foreach {name figure} $pairs {
+        set path [file join $folder $name]
+        puts "inl: reading $path"
+        lassign [read_ramp $path] times values
+        lassign [ramp_inl $times $values] inl span fitted
+        puts [format "inl: %s rises %.4f V in the window, 2 V fitted over %.2f us" $name $span $fitted]
+        puts [format "%s = %.6f" $figure $inl]
+    }
+}
+
+# The plot script sources this file for the fit, so run only when called.
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    main $argv
 }

@@ -1,0 +1,48 @@
+# Datasheet plots
+
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_INPUTS := $(NETLISTS) build/extracted/sh_amp_merged.spice
+PLOT_SCRIPTS := scripts/plot_curves.tcl scripts/inl.tcl
+
+.PHONY: plots plot-line test-plots
+
+plots: doc/sh_amp_layout.png doc/settle.png doc/mode_cycle.png doc/ctia_inl.png
+
+# picture of the drawn core
+doc/sh_amp_layout.png: build/layout/sh_amp.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd cell=sh_amp -rd png=$@
+
+# run a bench for its curves, its corners one after another
+# Each bench gets its own run folder, so make -j2 can run two benches at once.
+# --corner replaces each row's corners, so a row held to tt alone (ctia_current)
+# is judged and missed at the others and signoff exits 1. The data files that
+# the plot script reads decide, and the verdicts are printed.
+plot_corners_settle := tt,ss_cold,ff_hot
+plot_corners_ctia_ramp := tt,ss_cold,ff_hot
+plot_corners_mode_cycle := tt
+build/plots/%/spec/values.csv: benches/%.sp $(PLOT_INPUTS)
+	@mkdir -p build/plots
+	@echo "plots: $* at $(plot_corners_$*)"
+	@signoff sim signoff/channel.toml $* --corner $(plot_corners_$*) --samples 0 -j 1 --out build/plots/$* >build/plots/$*.log 2>&1; \
+	  echo "plots: signoff sim exit status $$?"; \
+	  grep '^row ' build/plots/$*.log; \
+	  test -s $@ || { tail -5 build/plots/$*.log; exit 1; }
+
+# draw the curves from the runs' own data files
+doc/settle.png: build/plots/settle/spec/values.csv $(PLOT_SCRIPTS)
+	tclsh scripts/plot_curves.tcl settle $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/settle/spec/settle/$(corner)/settle.dat)
+
+doc/mode_cycle.png: build/plots/mode_cycle/spec/values.csv $(PLOT_SCRIPTS)
+	tclsh scripts/plot_curves.tcl mode_cycle $@ build/plots/mode_cycle/spec/mode_cycle/tt/mode_cycle.dat
+
+doc/ctia_inl.png: build/plots/ctia_ramp/spec/values.csv $(PLOT_SCRIPTS)
+	tclsh scripts/plot_curves.tcl inl $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/ctia_ramp/spec/ctia_ramp/$(corner)/ramp.dat)
+
+# read-out over a line on the model, from the model's own line runs
+plot-line: doc/line_readout.png
+doc/line_readout.png: $(PLOT_CORNERS:%=build/line/%.csv) $(PLOT_SCRIPTS)
+	tclsh scripts/plot_curves.tcl line $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=build/line/$(corner).csv)
+
+# plot script on known data
+test-plots:
+	tclsh tests/test_plot_curves.tcl

@@ -1,0 +1,164 @@
+# indsh column readout channel datasheet
+
+indsh reads one column of an uncooled microbolometer focal-plane array. It is built on IHP SG13G2 from sg13_hv devices and runs from a single supply of 3.0 V to 3.6 V (3.3 V nominal) between -40 C and 85 C. A CTIA integrates the difference between the active bolometer current and its blind reference on a 2 pF cap_cmim. A flip-around sample-and-hold stores the result and drives the shared 3 pF output bus in the channel's own slot of the next line.
+
+The S&H op-amp (sh_amp) has two output-current settings. It idles in hold mode and is switched to high-current mode only while its group of 48 channels owns the bus (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). A constant-gm beta multiplier (bias_gm) biases both op-amps. One mode driver (mode_drv) and one sequencer (mode_seq) serve each group.
+
+```
+ detector pair       +-----------+         +--------------+         +-------------+
+ Rref, Rdet -- DET --| ctia      |-- OUT --| sample_hold  |-- SEL --| BUS, 3 pF   |
+                     | ctia_amp  |         | sh_amp, Ch   |         | to the next |
+ VRST, clamps ------>| Cint      |   VCM ->| SMP AZ FLP   |         | stage       |
+                     +-----^-----+         +---^-------^--+         +-------------+
+                           | VBP_CTIA          | VBP_SH | MODE, MODE_B
+                     +-----+-------------------+--+   +-+----------+
+                     |          bias_gm           |   |  mode_drv  |<-- HC -- mode_seq
+                     +----------------------------+   +------------+
+```
+
+Every figure below names its run and the view it was simulated on. The S&H op-amp core is drawn in Magic, and every bench that holds it simulates its extracted netlist (capacitance only, parallel fingers merged). The other cells are schematics with estimated wire loads. The real-number model is not written yet, so no figure comes from the model.
+
+## Pins
+
+### Channel
+
+| Pin | Type | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 V to 3.6 V |
+| DET | analog input | detector node. The reference bolometer Rref connects it to the upper detector bias and the active bolometer Rdet to the lower one. |
+| VRST | reference | CTIA virtual ground and reset level, 1.5 V |
+| VCM | reference | S&H common mode, 1.5 V |
+| VCLAMP_LO, VCLAMP_HI | reference | CTIA output limit levels, 0.35 V and 2.65 V |
+| RST, RST_B | switch clock | CTIA reset switch across Cint |
+| INT, INT_B | switch clock | integration switch from DET |
+| SMP, SMP_B | switch clock | sampling switch from the CTIA output to Ch |
+| AZ, AZ_B | switch clock | auto-zero switch from the op-amp output to its inverting input |
+| FLP, FLP_B | switch clock | flip-around switch from Ch to the op-amp output |
+| SEL, SEL_B | switch clock | bus switch, closed in the channel's slot |
+| MODE, MODE_B | digital input | high-current mode while MODE is high, from the group's mode_drv |
+| BUS | analog output | shared output bus, 3 pF as the driving channel sees it |
+
+A switch is closed while its clock is high and its complement low. Drive every clock pair from VDD, non-overlapping. The benches drive each clock through 200 Ohm with 1 ns edges at the corner's supply, and feed VRST, VCM, VCLAMP_LO and VCLAMP_HI through 1 kOhm.
+
+### Group mode driver and sequencer
+
+| Cell | Pin | Type | Function |
+|---|---|---|---|
+| mode_drv | VDD, VSS | supply | channel supply |
+| mode_drv | VDD_LV | supply | 1.2 V logic supply (1.08 V to 1.32 V) |
+| mode_drv | HC | digital input, 1.2 V | high-current request from mode_seq |
+| mode_drv | MODE, MODE_B | digital output, VDD | to the MODE and MODE_B pins of the group's 48 channels (5.1 pF) |
+| mode_seq | clk | digital input | 6.25 MHz pixel clock |
+| mode_seq | rst_n | digital input | asynchronous reset, active low |
+| mode_seq | line_start | digital input | high across the rising clock edge that starts cycle 0 of a line |
+| mode_seq | group[2:0] | digital input | group number, 0 to 7 |
+| mode_seq | hc | digital output | high-current window of the group |
+
+## Operation
+
+A line is 434 cycles of the 6.25 MHz pixel clock (160 ns a cycle, 69.44 us a line). Cycle 0 is the period that starts at the rising clock edge that samples line_start high, and the times below count from the start of cycle 0.
+
+| Event | Cycle | Time |
+|---|---|---|
+| SEL of slot k closed, k = 0 to 383 | 8 + k, from 10.3 ns into the cycle to its end | 1.28 us + k x 0.16 us |
+| MODE of group g rises | start of 48g + 4 | 0.64 us + g x 7.68 us |
+| MODE of group g falls | end of 48g + 55 | 8.96 us + g x 7.68 us |
+| RST and INT close, the CTIA is reset | 131 | 20.96 us |
+| RST opens, integration starts | 144 | 23.04 us |
+| Last slot ends, MODE of group 7 falls | end of 391 | 62.72 us |
+| INT opens, integration ends (40 us) | 394 | 63.04 us |
+| AZ closes, then FLP opens, then SMP closes (tracking) | 395 | 63.20, 63.30, 63.40 us |
+| AZ opens, then SMP opens, then FLP closes (hold) | 407 | 65.20, 65.23, 65.26 us |
+
+The CTIA integrates the detector current for 40 us. The S&H samples the CTIA output in the blanking after slot 383, in hold mode, and holds it on Ch around the op-amp. The held value of a line is read out in the next line, so the group windows and the bus kicks fall inside that line's reset and integration. The op-amp runs open-loop only from AZ opening to FLP closing (60 ns). No SEL may close between AZ closing and FLP closing, because the op-amp output does not carry the held value then. Slot 383 holds longest, 67 us from 65.26 us to its slot in the next line.
+
+The sequencer of group g raises hc 4 cycles before the group's first slot and drops it at the end of the group's last slot. A reset, or a line_start inside a window, drops hc at once, so the group falls back to hold mode. In its slot a channel closes SEL and drives the bus. Settling is judged 120 ns after SEL closes, and the next stage must sample the bus in the last 30 ns of the slot.
+
+## Electrical characteristics
+
+Every row is judged at three corners, and over fixed-seed mismatch samples where a row asks for them:
+
+| Corner | Process | Supply | Temperature | Passives | Logic supply |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | typical | 1.2 V |
+| ss_cold | ss | 3.0 V | -40 C | worst case | 1.08 V |
+| ff_hot | ff | 3.6 V | 85 C | best case | 1.32 V |
+
+The table is generated from the values of a sign-off run by `make datasheet DATASHEET_RUN="..."`, which reads build/signoff/channel/spec/values.csv. Each corner column gives the nominal figure at that corner, and the worst point of a sweep where a row sweeps (the supply ramp of bias_startup and startup_match). The View column is the sign-off tool's own word for the run, which stays "schematic" while any cell of a bench is a schematic, also where the bench holds the extracted S&H core. The limits are the specification's, and the project's own rows (startup_match, the mode driver rows, first_slot, ctia_current and noise_target) hold budgets of the design plan.
+
+<!-- electrical table: generated by scripts/datasheet_table.tcl, begin -->
+<!-- electrical table: end -->
+
+### Supply current in each mode
+
+The S&H op-amp draws 9.98 uA in hold mode and 351.1 uA in high-current mode at tt (sh_current in the CI run at commit e0da051, extracted core). The specification holds these currents at tt only, because the constant-gm bias moves every branch current with the corner by design.
+
+MODE is high for 52 of the 434 cycles of a line, the 4-cycle lead and the group's 48 slots. Averaged over a line at tt, the op-amp therefore draws
+
+(382 x 9.98 uA + 52 x 351.1 uA) / 434 = 50.8 uA,
+
+against 351.1 uA for an op-amp that stays in high-current mode. Counting the group's share of the slots alone (48 of 384, 0.875 x 9.98 uA + 0.125 x 351.1 uA = 52.6 uA) overstates the average, because a line also holds 50 cycles in which no slot is read. The CTIA op-amp draws 26.6 uA at tt with its output limiters (ctia_ramp, same CI run, schematic).
+
+### Read-out offset in high-current mode
+
+In high-current mode the read-out sits below the held value by an offset that does not depend on the input (Toprak, equation 2.7), and the op-amp returns to the held value when it goes back to hold mode. Figures from mode_cycle in the CI run at commit e0da051, extracted core:
+
+| Condition | offset_high_mv |
+|---|---|
+| tt | -3.46 mV |
+| ss_cold | -2.44 mV |
+| ff_hot | -4.85 mV |
+| 8 mismatch samples at tt | -0.67 mV to -5.42 mV |
+
+The shift of the held output after a whole mode cycle is 0.041 mV at worst over the corners and 0.052 mV over the 8 samples (limit 2 mV). The first slot of a group is read while VBP_SH still recovers from the MODE edge, and sits a further 0.12 mV to 0.39 mV down (first_slot, limit 0.5 mV). The slot-383 channel of channel_short loses 3.6 mV from its held value to its read-out at tt and 5.0 mV at ff_hot, nearly all of it this offset.
+
+### Noise
+
+ngspice has no periodic noise analysis, so the output noise is an estimate from .noise in each phase, weighted by the phase and combined by hand. The detector and reference resistors' own noise is excluded. Figures at tt from the noise bench in the CI run at commit e0da051, extracted core:
+
+| Part | Output noise |
+|---|---|
+| CTIA over the integration window | 135 uV rms (1/f part 103 uV, white part 88 uV) |
+| CTIA reset | 59 uV rms |
+| CTIA wideband noise at sampling | 87 uV rms |
+| S&H sampling | 125 uV rms |
+| S&H op-amp on the bus | 142 uV rms |
+| Total | 256 uV rms |
+
+The limit is 300 uV at tt, and the design target 270 uV.
+
+### Start-up
+
+The bias starts from a discharged circuit with supply ramps of 0.1 us and 100 us at every corner (startup, schematic bias). The slowest start is 6.6 us after the end of the ramp, at ss_cold with the 0.1 us ramp (CI run at commit e0da051, limit 10 us). Both output branches then carry their conducting operating-point current within 6e-4%, so a bias stuck at leakage cannot pass.
+
+### Crossed corners
+
+Each block's shortest bench was also run once at the crossings of process, supply and temperature that the ranges allow, with `make crossed` outside CI. Every row judged there was met, on the extracted core where a bench holds it. The closest figures were first_slot at 0.32 mV (sf, 3.0 V, 85 C) and the short whole-channel error at 5.4 mV (ss, 3.6 V, 85 C). ctia_amp draws up to 30.6 uA at the hot crossings, against a 28 uA budget that the project holds at tt only. The whole table is in the Crossed corners document.
+
+## Curves
+
+The curves are drawn by `make plots`, which runs the benches through `signoff sim` with no mismatch samples, one corner after another, and draws the data files that the benches write (scripts/plot_curves.tcl).
+
+![Bus settling at each corner](settle.png)
+
+Bus settling (settle, extracted core). The upper panel shows the bus around the rising and the falling 2 V step from the moment SEL closes, and the lower panel the error against the final value on a log scale with the 1 mV band. The rising step is the slower one at every corner, 42.8 ns at tt and 58.1 ns at ss_cold.
+
+![Held output over a mode cycle](mode_cycle.png)
+
+Held output over a mode cycle at tt (mode_cycle, extracted core). The output steps down by the high-current offset when MODE rises, and back when MODE falls. The spikes are the neighbour's slot and the channel's own slot on the bus, with the neighbour at the CTIA's high limit.
+
+![CTIA ramp residual against its best-fit line](ctia_inl.png)
+
+CTIA ramp at 130 nA against its best-fit line over the first 2 V (ctia_ramp, schematic). The worst residual is set by the start of the ramp at tt and ss_cold and by a bow at ff_hot. The INL figure is the worst residual over 2 V.
+
+![Drawn S&H op-amp core](sh_amp_layout.png)
+
+The drawn S&H op-amp core, 70.0 um by 118.5 um. It passes the kit's DRC and matches its schematic in LVS.
+
+## Real-number model
+
+The figures of the real-number S&H model, and the read-out error over a whole line that it gives, are added here when its runs exist.
+
+## Sequencer
+
+The figures of the sequencer's self-checking bench, its reset test and its pass through the kit's OpenROAD flow are added here when those runs exist.

@@ -1,0 +1,3 @@
+# Test document
+
+No markers here.
