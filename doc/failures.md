@@ -49,3 +49,14 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **AZ opened 80 ns early.** The first edit of the line clocks put AZ opening at 407 cycles (65.12 us) instead of 65.20 us, 80 ns into cycle 407. It was corrected before any judged run.
 - **Sequencer clock inside Icarus stopped ngspice.** Running the pixel clock inside the Icarus image cut a channel_short run to about 2 CPU minutes, but ngspice then stopped with a time step too small at random HC edges and corners. A dac_bridge or real_to_v output stage, d_cosim delays of 1 ns and 60 ns and a step guard bridge did not help. The benches keep the analog pixel clock, so a channel_short run takes 4.7 to 5.8 CPU minutes.
 - **A channel run took 5 minutes.** With `.tran 2n`, ngspice kept its step at 2 ns through the whole line. A 50 ns maximum step brought channel_short to about 2 minutes, with the slot edges still at breakpoints.
+
+## Real-number model
+
+- **The model settled 11.8% early at tt** (37.8 ns against 42.8 ns on the extracted core). The transistors' rising step slews at full rate past its target and overshoots by about 92 mV, because the closure kick drives the Miller node to its rail, while the model left its slew 0.41 V short of the target and approached from below. The model now slews past the target by a fitted overshoot in high-current mode and settles from there with its two-pole loop.
+- **mode_ns could not be fitted from the supply current.** The current jumps to 1.7 mA at the MODE edge and is still about 30% high 0.2 us later, so it never crossed a level after the edge. mode_ns is now the time until the held output stays within 1 mV of its high-current level.
+
+## Sequencer
+
+- **seq_tb ran lines of 435 cycles.** Its cycle wait read the reference count before the count's update at the clock edge, so every LINE_START landed one cycle late. It now reads the count 1 ns after the edge, and the bench's own count of slots read showed the fault.
+- **The flow stopped at the power grid (PDN-0185).** The stock grid's top-metal stripes did not fit a 40 um by 40 um core. The core is now 80 um by 80 um in a 120 um by 120 um die.
+- **A stopped simulation exited 0.** `vvp -n` treats a $stop or a signal as a normal finish. The logic benches run with `vvp -N`.
