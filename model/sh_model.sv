@@ -16,14 +16,16 @@ module sh_model (
     // fitted parameters
     real c_out_pf;
     real c_bus_pf;
-    real slew_high_v_per_us;
+    real slew_high_rise_v_per_us;
+    real slew_high_fall_v_per_us;
     real slew_hold_v_per_us;
     real ugf_high_mhz;
     real pm_high_deg;
     real ugf_hold_mhz;
     real pm_hold_deg;
     real offset_high_mv;
-    real overshoot_high_mv;
+    real overshoot_high_rise_mv;
+    real overshoot_high_fall_mv;
     real mode_ns;
 
     real mode_rise_ns = 0.0;
@@ -41,7 +43,7 @@ module sh_model (
         int file;
         int line_number;
         int index;
-        bit [10:0] seen;
+        bit [12:0] seen;
 
         if (!$value$plusargs("sh_params=%s", path))
             $fatal(1, "sh_model: no parameter file, give +sh_params=FILE");
@@ -58,15 +60,17 @@ module sh_model (
                 $fatal(1, "sh_model: %s line %0d is not a name and a number", path, line_number);
             if (name == "c_out_pf") begin index = 0; c_out_pf = value; end
             else if (name == "c_bus_pf") begin index = 1; c_bus_pf = value; end
-            else if (name == "slew_high_v_per_us") begin index = 2; slew_high_v_per_us = value; end
-            else if (name == "slew_hold_v_per_us") begin index = 3; slew_hold_v_per_us = value; end
-            else if (name == "ugf_high_mhz") begin index = 4; ugf_high_mhz = value; end
-            else if (name == "pm_high_deg") begin index = 5; pm_high_deg = value; end
-            else if (name == "ugf_hold_mhz") begin index = 6; ugf_hold_mhz = value; end
-            else if (name == "pm_hold_deg") begin index = 7; pm_hold_deg = value; end
-            else if (name == "offset_high_mv") begin index = 8; offset_high_mv = value; end
-            else if (name == "mode_ns") begin index = 9; mode_ns = value; end
-            else if (name == "overshoot_high_mv") begin index = 10; overshoot_high_mv = value; end
+            else if (name == "slew_high_rise_v_per_us") begin index = 2; slew_high_rise_v_per_us = value; end
+            else if (name == "slew_high_fall_v_per_us") begin index = 3; slew_high_fall_v_per_us = value; end
+            else if (name == "slew_hold_v_per_us") begin index = 4; slew_hold_v_per_us = value; end
+            else if (name == "ugf_high_mhz") begin index = 5; ugf_high_mhz = value; end
+            else if (name == "pm_high_deg") begin index = 6; pm_high_deg = value; end
+            else if (name == "ugf_hold_mhz") begin index = 7; ugf_hold_mhz = value; end
+            else if (name == "pm_hold_deg") begin index = 8; pm_hold_deg = value; end
+            else if (name == "offset_high_mv") begin index = 9; offset_high_mv = value; end
+            else if (name == "overshoot_high_rise_mv") begin index = 10; overshoot_high_rise_mv = value; end
+            else if (name == "overshoot_high_fall_mv") begin index = 11; overshoot_high_fall_mv = value; end
+            else if (name == "mode_ns") begin index = 12; mode_ns = value; end
             else $fatal(1, "sh_model: %s line %0d names no parameter of the model: %s", path, line_number, name);
             if (seen[index])
                 $fatal(1, "sh_model: %s gives %s twice", path, name);
@@ -76,8 +80,9 @@ module sh_model (
 
         if (seen != '1)
             $fatal(1, "sh_model: %s lacks parameters (found mask %b)", path, seen);
-        if (!(c_out_pf > 0.0 && c_bus_pf > 0.0 && slew_high_v_per_us > 0.0 && slew_hold_v_per_us > 0.0
-              && ugf_high_mhz > 0.0 && ugf_hold_mhz > 0.0 && mode_ns >= 0.0 && overshoot_high_mv >= 0.0))
+        if (!(c_out_pf > 0.0 && c_bus_pf > 0.0 && slew_high_rise_v_per_us > 0.0 && slew_high_fall_v_per_us > 0.0
+              && slew_hold_v_per_us > 0.0 && ugf_high_mhz > 0.0 && ugf_hold_mhz > 0.0 && mode_ns >= 0.0
+              && overshoot_high_rise_mv >= 0.0 && overshoot_high_fall_mv >= 0.0))
             $fatal(1, "sh_model: %s holds a capacitance, slew, bandwidth, overshoot or time that is not positive", path);
         if (!(pm_high_deg > 0.0 && pm_high_deg < 90.0 && pm_hold_deg > 0.0 && pm_hold_deg < 90.0))
             $fatal(1, "sh_model: %s holds a phase margin outside 0 to 90 deg", path);
@@ -111,7 +116,10 @@ module sh_model (
     always @(posedge sel) begin : drive
         real w0;
         real p2;
+        real rise;
+        real fall;
         real slew;
+        real overshoot;
         real dt;
         real direction;
         bit recovering;
@@ -131,21 +139,25 @@ module sh_model (
         p2_high = pole_two(ugf_high_mhz, pm_high_deg);
         p2_hold = pole_two(ugf_hold_mhz, pm_hold_deg);
 
-        // In high-current mode the closure kicks the Miller node to its rail,
-        // so a step that the loop would slew runs at the full slew past its
-        // target until the node recovers, by overshoot_high_mv.
+        // In high-current mode the closure kicks the Miller node, so a step
+        // that the loop would slew runs past its target until the node
+        // recovers. A rising step turns the output transistor off and climbs
+        // on the output stage's source current. A falling step turns it hard
+        // on and falls faster, on a ramp that bends as the node returns and
+        // that the model draws straight to the same peak.
         direction = target() >= v ? 1.0 : -1.0;
-        recovering = high_mode()
-            && 2.0 * PI * 1e6 * ugf_high_mhz * direction * (target() - v) > 1e6 * slew_high_v_per_us;
+        slew = 1e6 * (direction > 0.0 ? slew_high_rise_v_per_us : slew_high_fall_v_per_us);
+        overshoot = 1e-3 * (direction > 0.0 ? overshoot_high_rise_mv : overshoot_high_fall_mv);
+        recovering = high_mode() && 2.0 * PI * 1e6 * ugf_high_mhz * direction * (target() - v) > slew;
         while (sel === 1'b1 && recovering) begin
             #(STEP_NS);
-            v = v + dt * direction * 1e6 * slew_high_v_per_us;
+            v = v + dt * direction * slew;
             bus_out = v;
-            if (direction * (v - target()) >= 1e-3 * overshoot_high_mv)
+            if (direction * (v - target()) >= overshoot)
                 recovering = 1'b0;
         end
 
-        // integrate the two-pole loop with its slew limit, from rest
+        // integrate the two-pole loop with its slew limits, from rest
         // The damping term is taken implicitly, so a far second pole (phase
         // margin near 90 deg) stays stable at this step and gives one pole.
         while (sel === 1'b1) begin
@@ -153,10 +165,11 @@ module sh_model (
             high = high_mode();
             w0 = high ? w0_high : w0_hold;
             p2 = high ? p2_high : p2_hold;
-            slew = 1e6 * (high ? slew_high_v_per_us : slew_hold_v_per_us);
+            rise = 1e6 * (high ? slew_high_rise_v_per_us : slew_hold_v_per_us);
+            fall = 1e6 * (high ? slew_high_fall_v_per_us : slew_hold_v_per_us);
             dvdt = (dvdt + dt * w0 * w0 * (target() - v)) / (1.0 + dt * p2);
-            if (dvdt > slew) dvdt = slew;
-            if (dvdt < -slew) dvdt = -slew;
+            if (dvdt > rise) dvdt = rise;
+            if (dvdt < -fall) dvdt = -fall;
             v = v + dt * dvdt;
             bus_out = v;
         end

@@ -253,7 +253,7 @@ proc model_fit::step_fit {times values closure before final until} {
         overshoot_v $overshoot]
 }
 
-# the step of lower slew, which the model takes for both directions
+# the step of lower slew, whose long straight ramp shows the charge sharing
 proc model_fit::slower_step {first second} {
     return [expr {[dict get $first slew_v_per_us] <= [dict get $second slew_v_per_us] ? "rise" : "fall"}]
 }
@@ -357,8 +357,9 @@ proc model_fit::capacitance {frequencies reals imaginaries frequency} {
 }
 
 # the model's parameter names, in the order of the file
-set model_fit::parameters {c_out_pf c_bus_pf slew_high_v_per_us slew_hold_v_per_us ugf_high_mhz pm_high_deg
-    ugf_hold_mhz pm_hold_deg offset_high_mv overshoot_high_mv mode_ns}
+set model_fit::parameters {c_out_pf c_bus_pf slew_high_rise_v_per_us slew_high_fall_v_per_us slew_hold_v_per_us
+    ugf_high_mhz pm_high_deg ugf_hold_mhz pm_hold_deg offset_high_mv overshoot_high_rise_mv overshoot_high_fall_mv
+    mode_ns}
 
 # write a parameter file: comment lines, then one name and value a line
 proc model_fit::write_params {path values comments} {
@@ -371,7 +372,7 @@ proc model_fit::write_params {path values comments} {
         if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
             error "no value for $name"
         }
-        append text [format "%-20s %.6g\n" $name [dict get $values $name]]
+        append text [format "%-24s %.6g\n" $name [dict get $values $name]]
     }
     set channel [open $path w]
     puts -nonewline $channel $text

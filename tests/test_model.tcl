@@ -90,6 +90,8 @@ check_equal "slower step, rise slower" [model_fit::slower_step $fits(rise) $fits
 check_equal "slower step, fall slower" [model_fit::slower_step $fits(fall) $fits(rise)] fall
 lassign [bus_step 0.5 2.5 0.4 70 0] times values
 refuse "step without overshoot" {model_fit::step_fit $times $values 10e-9 0.5 2.5 190e-9} "does not pass"
+lassign [bus_step 2.5 0.5 -0.3 250 0] times values
+refuse "falling step without overshoot" {model_fit::step_fit $times $values 10e-9 2.5 0.5 190e-9} "does not pass"
 lassign [bus_step 0.5 0.55 0.01 70 0.01] times values
 refuse "step of 50 mV" {model_fit::step_fit $times $values 10e-9 0.5 0.55 190e-9} "stepped by"
 
@@ -186,8 +188,12 @@ model_fit::write_params [file join $work written.params] $values {"written by th
 check "written parameter" [line_readout::parameter [file join $work written.params] ugf_hold_mhz] 1.5 0
 dict unset values mode_ns
 refuse "parameters without mode_ns" {model_fit::write_params [file join $work short.params] $values {}} "no value for mode_ns"
+dict set values mode_ns 1.5
+dict unset values overshoot_high_fall_mv
+refuse "parameters without the falling overshoot" {model_fit::write_params [file join $work short.params] $values {}} \
+    "no value for overshoot_high_fall_mv"
 
-# run the model on the settling bench's steps and measure the rising step
+# run the model on the settling bench's steps and measure each step
 set image [file join $work settle_tb.vvp]
 exec iverilog -g2012 -Wall -s settle_tb -o $image [file join $root model sh_model.sv] [file join $root model settle_tb.sv]
 proc model_run {case} {
@@ -203,6 +209,12 @@ proc model_rise_ns {wave} {
     check "rise closure" [expr {1e9 * $closure}] 4170.5 0.01
     return [expr {1e9 * [model_fit::settle_time $times [dict get $wave v(bus)] $closure 5.10e-6 5.165e-6]}]
 }
+proc model_fall_ns {wave} {
+    set times [dict get $wave time]
+    set closure [model_fit::crossing $times [dict get $wave sel_a] 0.5 5.1e-6]
+    check "fall closure" [expr {1e9 * $closure}] 5180.5 0.01
+    return [expr {1e9 * [model_fit::settle_time $times [dict get $wave v(bus)] $closure 6.10e-6 6.175e-6]}]
+}
 
 puts "test-model: model, hold-mode slew then one pole"
 # Charge sharing takes the bus 0.4 V up at once. The model slews at 20 V/us
@@ -213,9 +225,35 @@ set handover [expr {20e6 * $tau * 1e-9}]
 check "hold slew settle" [model_rise_ns [model_run hold_slew]] \
     [expr {(2.0 - 0.4 - $handover) / 20e6 * 1e9 + $tau * log($handover / 1e-3)}] 0.6
 
-puts "test-model: model, high-mode slew past the target"
-# 0.4 V of charge sharing, 1.65 V of slew at 50 V/us, then 50 mV from rest
-check "high slew settle" [model_rise_ns [model_run high_recover]] [expr {1.65 / 50e6 * 1e9 + $tau * log(50)}] 0.5
+puts "test-model: model, high-mode slews past the target in each direction"
+# A closure shares 0.4 V of the 2 V step at once (1 pF onto 4 pF). The rest
+# and the overshoot are slewed, then one pole settles from the overshoot.
+proc slewed_ns {slew overshoot} {
+    global tau
+    return [expr {(1.6 + $overshoot) / $slew * 1e3 + $tau * log($overshoot / 1e-3)}]
+}
+foreach {case rise_slew rise_overshoot fall_slew fall_overshoot} {
+    high_rise_slower 50 0.04 100 0.08
+    high_fall_slower 100 0.08 50 0.04
+} {
+    set wave [model_run $case]
+    check "$case rise settle" [model_rise_ns $wave] [slewed_ns $rise_slew $rise_overshoot] 1.0
+    check "$case fall settle" [model_fall_ns $wave] [slewed_ns $fall_slew $fall_overshoot] 1.0
+}
+
+puts "test-model: model, high-mode slews of the loop in each direction"
+# The step starts in hold mode at 20 V/us. High mode begins 5 ns later, and
+# the loop slews at the direction's own rate until it asks for less.
+proc clamped_ns {slew} {
+    global tau
+    set left [expr {1.6 - 20 * 5e-3}]
+    set handover [expr {$slew * 1e6 * $tau * 1e-9}]
+    return [expr {5 + ($left - $handover) / $slew * 1e3 + $tau * log($handover / 1e-3)}]
+}
+set wave [model_run mode_in_rise]
+check "mode_in_rise rise settle" [model_rise_ns $wave] [clamped_ns 50] 1.0
+check "mode_in_rise fall settle" [model_fall_ns $wave] [slewed_ns 100 0.04] 1.0
+check "mode_in_fall fall settle" [model_fall_ns [model_run mode_in_fall]] [clamped_ns 50] 1.0
 
 puts "test-model: model, one pole"
 check "one-pole settle" [model_rise_ns [model_run one_pole]] [expr {$tau * log(2000)}] 0.4
@@ -256,6 +294,9 @@ check "high-mode fall" [model_fit::value_at $times $bus 6.17e-6] 0.495 1e-5
 puts "test-model: parameter files the model refuses"
 foreach {case reason} {
     missing_name "lacks parameters"
+    missing_fall_slew "lacks parameters"
+    missing_rise_overshoot "lacks parameters"
+    former_names "names no parameter"
     garbled_line "not a name and a number"
     unknown_name "names no parameter"
     repeated_name "twice"

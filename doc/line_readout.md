@@ -8,21 +8,35 @@ The bus is read 25 ps before SEL opens, at the end of each slot. The error is th
 
 ## How the parameters are made
 
-Each corner's parameters come from one run of the model bench in the same make run (`signoff sim signoff/channel.toml model --corner CORNER --samples 0`), which simulates the extracted S&H core with the schematic bias and gates at that corner. Its transient repeats the settling bench's bus steps, from which it takes the slew, overshoot and output-node capacitance of the slower step, the hold-mode slew of the held outputs before MODE rises, and the high-current offset and mode time of a third channel. Its .ac gives the loop's unity-gain frequency and phase margin in each mode with the gate closed onto the bus, and the bus capacitance. The bench then runs the model on the same steps and compares the settling times (settle_error_pct, at most 10%).
+Each corner's parameters come from one run of the model bench in the same make run (`signoff sim signoff/channel.toml model --corner CORNER --samples 0`), which simulates the extracted S&H core with the schematic bias and gates at that corner. Its transient repeats the settling bench's bus steps. From the rising and the falling step it takes a slew and an overshoot each, and from the slower step (the rising one at every corner here), whose ramp is straight, the output-node capacitance that shares charge with the bus at closure. The same transient gives the hold-mode slew of the held outputs before MODE rises, and the high-current offset and mode time of a third channel. Its .ac gives the loop's unity-gain frequency and phase margin in each mode with the gate closed onto the bus, and the bus capacitance.
+
+The bench then runs the model on the same steps and compares the settling time of each direction with that of the transistors (settle_rise_error_pct and settle_fall_error_pct). The model_settling row of the specification judges settle_error_pct, which compares the slower direction of each and must be at most 10%.
 
 ## Results
 
-| Corner | Transistors settle_ns | Model settle_ns | settle_error_pct | Worst error | Worst error less the offset | Slots outside 1 mV of their settled value |
-|---|---|---|---|---|---|---|
-| tt | 42.815 ns | 42.956 ns | 0.329% | -3.474 mV (slot 0) | 0.0000 mV (slot 0) | none |
-| ss_cold | 58.068 ns | 56.928 ns | 1.963% | -2.442 mV (slot 0) | -0.0000 mV (slot 0) | none |
-| ff_hot | 31.402 ns | 31.869 ns | 1.488% | -4.867 mV (slot 0) | -0.0000 mV (slot 0) | none |
+All settling times below come from the model bench at each corner, the transistors' from the extracted S&H core and the model's from its fitted parameters.
+
+| Corner | Rising step, transistors | Rising step, model | settle_rise_error_pct | Falling step, transistors | Falling step, model | settle_fall_error_pct | settle_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 42.815 ns | 42.956 ns | 0.329% | 25.554 ns | 25.265 ns | 1.133% | 0.329% |
+| ss_cold | 58.068 ns | 56.928 ns | 1.963% | 30.639 ns | 29.698 ns | 3.072% | 1.963% |
+| ff_hot | 31.402 ns | 31.869 ns | 1.488% | 20.799 ns | 20.793 ns | 0.028% | 1.488% |
+
+The line read-out on the model gives:
+
+| Corner | Worst error | Worst error less the offset | Slots outside 1 mV of their settled value |
+|---|---|---|---|
+| tt | -3.474 mV (slot 0) | 0.0000 mV (slot 0) | none |
+| ss_cold | -2.442 mV (slot 0) | -0.0000 mV (slot 0) | none |
+| ff_hot | -4.867 mV (slot 0) | -0.0000 mV (slot 0) | none |
 
 Every slot is within 1 mV of its settled value when it is read, at every corner, so the worst error is the high-current offset.
 
 ## Limits of the model
 
-The model takes the slower of the two bus steps (the rising one at every corner here) for both directions, so its other direction is slower than that of the transistors. It takes overshoot_high_mv from the 2 V step for every step that it slews, which makes smaller steps settle later than they would on the transistors. It does not show the shift of a group's first slot while VBP_SH recovers from the MODE edge (the first-slot row of the mode-cycle bench, under 0.5 mV), nor the kick that the MODE edge gives the held output, because SEL is open while MODE rises. mode_ns is the time after MODE rises until the held output stays within 1 mV of its high-mode level, which is far shorter than the 4 cycles of lead.
+The model slews each direction on a straight ramp from the charge-shared level to its peak past the target. The rising step of the transistors is nearly straight, because the closure turns the output transistor off and the output stage's source current charges the bus. On a falling step the closure turns it hard on, so the bus falls fastest just after closure and slows as the Miller node returns. The model's falling bus therefore lies above that of the transistors between closure and the peak, while the peak and the settling time agree. For the same reason the line of the faster step meets the closure off the charge-shared level, so the model takes the output-node capacitance of the slower step for both directions.
+
+The model takes each direction's overshoot from the 2 V step for every step that it slews in that direction, which makes smaller steps settle later than they would on the transistors. In hold mode it has one slew, the lower of the held outputs' two ramps, which differ by at most 6.6% here. It does not show the shift of a group's first slot while VBP_SH recovers from the MODE edge (the first-slot row of the mode-cycle bench, under 0.5 mV), nor the kick that the MODE edge gives the held output, because SEL is open while MODE rises. mode_ns is the time after MODE rises until the held output stays within 1 mV of its high-mode level, which is far shorter than the 4 cycles of lead.
 
 ## Fitted parameters
 
@@ -30,12 +44,14 @@ The model takes the slower of the two bus steps (the rising one at every corner 
 |---|---|---|---|
 | c_out_pf | 0.7937 | 0.8591 | 0.7409 |
 | c_bus_pf | 3 | 3.259 | 2.741 |
-| slew_high_v_per_us | 69.44 | 51.41 | 94.44 |
+| slew_high_rise_v_per_us | 69.44 | 51.41 | 94.44 |
+| slew_high_fall_v_per_us | 234.2 | 212 | 265 |
 | slew_hold_v_per_us | 1.523 | 1.039 | 2.269 |
 | ugf_high_mhz | 33.88 | 29.17 | 40.88 |
 | pm_high_deg | 82.6 | 86.15 | 79.78 |
 | ugf_hold_mhz | 2.713 | 2.371 | 3.336 |
 | pm_hold_deg | 68.23 | 69.63 | 66.95 |
 | offset_high_mv | -3.474 | -2.442 | -4.867 |
-| overshoot_high_mv | 92.27 | 106.8 | 87.4 |
+| overshoot_high_rise_mv | 92.27 | 106.8 | 87.4 |
+| overshoot_high_fall_mv | 72.73 | 60.57 | 86.5 |
 | mode_ns | 23.17 | 29.84 | 130.9 |
