@@ -54,6 +54,7 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 
 - **The model settled 11.8% early at tt** (37.8 ns against 42.8 ns on the extracted core). The transistors' rising step slews at full rate past its target and overshoots by about 92 mV, because the closure kick drives the Miller node to its rail, while the model left its slew 0.41 V short of the target and approached from below. The model now slews past the target by a fitted overshoot in high-current mode and settles from there with its two-pole loop.
 - **mode_ns could not be fitted from the supply current.** The current jumps to 1.7 mA at the MODE edge and is still about 30% high 0.2 us later, so it never crossed a level after the edge. mode_ns is now the time until the held output stays within 1 mV of its high-current level.
+- **The falling step settled 68% late on the model** (42.96 ns against 25.55 ns at tt). The model took the rising step's slew and overshoot for both directions, but the falling step is pulled down by the output device that the closure kick turns hard on. Each direction now has its own slew and overshoot, fitted from the same transient, and both agree within 3.1% at every corner.
 
 ## Sequencer
 
