@@ -23,6 +23,7 @@ line: $(LINE_CORNERS:%=build/line/%.csv)
 	tclsh scripts/line_readout.tcl build/line $(LINE_CORNERS) >build/line/line_readout.md
 	mv build/line/line_readout.md doc/line_readout.md
 	@echo "line: page in doc/line_readout.md"
+	$(MAKE) --no-print-directory plot-line
 
 build/line/line_tb.vvp: model/sh_model.sv model/line_tb.sv
 	@mkdir -p $(@D)

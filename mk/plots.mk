@@ -38,9 +38,14 @@ doc/mode_cycle.png: build/plots/mode_cycle/spec/values.csv $(PLOT_SCRIPTS)
 doc/ctia_inl.png: build/plots/ctia_ramp/spec/values.csv $(PLOT_SCRIPTS)
 	tclsh scripts/plot_curves.tcl inl $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/ctia_ramp/spec/ctia_ramp/$(corner)/ramp.dat)
 
-# read-out over a line on the model, from the model's own line runs
+# read-out over a line on the model, from the last make line
+# The read-outs are not prerequisites, because their fits always run again.
+.PHONY: doc/line_readout.png
 plot-line: doc/line_readout.png
-doc/line_readout.png: $(PLOT_CORNERS:%=build/line/%.csv) $(PLOT_SCRIPTS)
+doc/line_readout.png: $(PLOT_SCRIPTS)
+	@for corner in $(PLOT_CORNERS); do \
+	  test -s build/line/$$corner.csv || { echo "plot-line: no build/line/$$corner.csv, run make line first"; exit 1; }; \
+	done
 	tclsh scripts/plot_curves.tcl line $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=build/line/$(corner).csv)
 
 # plot script on known data
