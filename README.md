@@ -18,7 +18,7 @@ The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout 
 
 ## Results
 
-The figures below come from one CI run (.ci/run on a clean clone at commit e0da051, empty HOME, 912 s on 8 cores), which ended with SIGNOFF OPEN for channel, where only the locked rows of the unbuilt model and sequencer benches failed, and SIGNOFF PASS for sh_amp. Every bench uses the kit's models and the real bias_gm. The S&H op-amp core (sh_amp) is simulated as its extracted layout wherever a bench holds it, which is every S&H and whole-channel bench. The other cells are schematics with estimated wire loads. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The real-number model is not written, so no figure comes from the model.
+The figures below come from one CI run (CIRUN). Every bench uses the kit's models and the real bias_gm. The S&H op-amp core (sh_amp) is simulated as its extracted layout wherever a bench holds it, which is every S&H and whole-channel bench. The other cells are schematics with estimated wire loads. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The model rows come from the real-number S&H model with parameters that its bench fitted to the extracted core at the same corner, and the sequencer rows from its RTL in Icarus and its routed netlist.
 
 | Row of the specification | Limit | tt | Worst in CI | View | Bench |
 |---|---|---|---|---|---|
@@ -37,6 +37,13 @@ The figures below come from one CI run (.ci/run on a clean clone at commit e0da0
 | Whole channel, three lines with the sequencer, slots 47 and 268 | 20 mV, tt | 4.2 mV | tt only | extracted core | channel |
 | Whole channel, first slot of group 1 after a saturated neighbour, and slot 383 | 20 mV, every corner | 4.3 mV | 6.8 mV, ff_hot | extracted core | channel_short |
 | The same over 6 mismatch samples | 20 mV, tt | | 7.9 mV, sample 1 | extracted core | channel_short |
+| Settling time of the model against the transistors, slower step | 10%, every corner | 0.33% | 1.96%, ss_cold | model against extracted core | model |
+| Sequencer bench around the model, failed checks | 0, tt | 0 | tt only | RTL and model | seq_tb |
+| Sequencer bench, checks made | at least 100, tt | 49396 | tt only | RTL and model | seq_tb |
+| Unknown outputs after power-up and after a reset at any point of a line | 0, tt | 0 | tt only | RTL | seq_reset |
+| Sequencer through the stock OpenROAD flow, routing violations | 0 | 0 | | routed block | seq_flow |
+| Worst slack at the slow corner with a 5% derate | 0 ns or more | 0.531 ns | | routed block | seq_flow |
+| Worst slack at the fast corner with a 5% derate | 0 ns or more | 0.221 ns | | routed block | seq_flow |
 
 The project holds the plan's budgets to rows of its own, in signoff/channel.toml and signoff/sh_amp.toml:
 
@@ -67,7 +74,9 @@ You need the tools below on the PATH and the IHP SG13G2 PDK under `PDK_ROOT` (de
 | signoff | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending. |
 | ngspice 45 | every bench, with d_cosim and Icarus for the sequencer |
 | xschem | netlists of the leaf cells |
-| Icarus Verilog | the sequencer in co-simulation and its own bench |
+| Icarus Verilog | the sequencer in co-simulation, its benches and the real-number model |
+| Yosys, OpenROAD and its flow scripts (ORFS, under `FLOW_HOME`) | the sequencer through the kit's stock flow (seq_flow) |
+| ImageMagick | the datasheet's curves (scripts/plot_curves.tcl) and their test |
 | Magic | the drawn S&H core, from layout/sh_amp.tcl, and its extraction |
 | Netgen, KLayout | LVS and DRC inside signoff, and the layout picture |
 | tclsh with tcllib | measurement scripts and their tests |
@@ -84,7 +93,17 @@ Run the tests of the measurement scripts, the bench measurements and the sequenc
 make test
 ```
 
-`make all` netlists the leaf cells, builds the sequencer images, draws the S&H core into build/layout/sh_amp.gds and extracts it into build/extracted/. `make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after `make test` (.ci/run). `make crossed` runs the crossed corners and rewrites doc/crossed_corners.md, and `make plots` redraws doc/sh_amp_layout.png.
+`make all` netlists the leaf cells, builds the sequencer images, draws the S&H core into build/layout/sh_amp.gds and extracts it into build/extracted/. `make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after `make test` (.ci/run). `make crossed` runs the crossed corners and rewrites doc/crossed_corners.md.
+
+| Target | What it does |
+|---|---|
+| `make line` | fits the model at tt, ss_cold and ff_hot, reads out a line of 384 slots on it, and rewrites doc/line_readout.md and doc/line_readout.png |
+| `make model-params` | fits the model at tt and rewrites model/sh_tt.params, which the sequencer's bench reads |
+| `make plots` | runs settle, mode_cycle and ctia_ramp for their curves and redraws the datasheet's plots and the layout picture |
+| `make seq-flow`, `make seq-plot` | takes mode_seq through the stock flow into build/seq_flow, and draws doc/seq_flow.png from it |
+| `make datasheet DATASHEET_RUN="..."` | rewrites the electrical table of doc/datasheet.md from a whole run's values (build/signoff/channel/spec/values.csv) |
+
+The datasheet, doc/datasheet.md, is the user guide of the channel.
 
 ## Blocks
 
@@ -100,6 +119,7 @@ make test
 | channel | SPICE | ctia, sample_hold and bias_gm |
 | bus_load | SPICE | the open bus gates of the other channels of a group, for the benches |
 | mode_seq | SystemVerilog | raises HC 4 cycles before the group's first slot and drops it at the end of its last slot |
+| sh_model | SystemVerilog model | real-number model of the S&H on the bus: charge sharing at SEL closure, slew and overshoot of each step direction, two poles and the high-current offset, read from a parameter file |
 
 The xschem symbols of the kit leave as, ad, ps and pd unset, so the kit's sg13_hv subcircuits compute the junction areas from w and ng. Every leaf cell but sh_amp carries cparasitic wire loads on its inner nets. sh_amp is simulated as Magic extracts it (capacitance only), with its equal parallel fingers merged by scripts/merge_fingers.tcl, because the 408 single fingers slow a transient about 20 times.
 
@@ -143,7 +163,7 @@ Bus settling is judged 120 ns after SEL closes. The next stage samples in the la
 
 ## Verification
 
-Each locked row has a bench of the same name in signoff/channel.toml, which is of kind models and includes signoff/channel.limits.toml, a byte-equal copy of the locked limits. The benches are plain ngspice decks in benches/, except noise, which is a Tcl command bench. Each bench instantiates bias_gm with its real mirror loads. The project adds the rows listed under Results: the bias current after start-up against the conducting operating point (a bias stuck at leakage would otherwise pass the start-up time), the MODE edges and window from the sequencer in co-simulation, the first slot of a group, the CTIA current and the noise target. Every bus in a bench is the whole 3 pF that the driving channel sees: the open gates of the group's other 47 channels as real devices (bus_load, less the channels that the bench simulates), and a cap_cmim of 2.41 pF for the rest at 1.5 V.
+Each locked row has a bench of the same name in signoff/channel.toml, which is of kind models and includes signoff/channel.limits.toml, a byte-equal copy of the locked limits. The benches are plain ngspice decks in benches/, except noise and model, which are Tcl command benches that write their own decks around the configured netlists, and the three sequencer benches, which are command benches with no corner. Each bench instantiates bias_gm with its real mirror loads. The project adds the rows listed under Results: the bias current after start-up against the conducting operating point (a bias stuck at leakage would otherwise pass the start-up time), the MODE edges and window from the sequencer in co-simulation, the first slot of a group, the CTIA current and the noise target. Every bus in a bench is the whole 3 pF that the driving channel sees: the open gates of the group's other 47 channels as real devices (bus_load, less the channels that the bench simulates), and a cap_cmim of 2.41 pF for the rest at 1.5 V.
 
 signoff/sh_amp.toml (kind analog, with the locked corners repeated) judges the drawn core alone: DRC in the kit's deck, LVS, extraction and the open bus gate's capacitance (benches/bus_gate.sp). signoff/channel.toml gives sh_amp its layout, so every bench that holds it simulates the extracted core.
 
@@ -161,11 +181,22 @@ signoff/sh_amp.toml (kind analog, with the locked corners repeated) judges the d
 | channel | mode_seq in co-simulation, mode_drv, channels in slot 47 (group 0) and slot 268 (group 5), three lines with six pixel values |
 | channel_short | three sequencers in one Icarus image, a neighbour past the clamp in slot 47, judged channels in slot 48 (first of group 1) and slot 383 (longest hold, group 7 MODE falling 0.48 us before the auto-zero), with the droop printed |
 | bus_gate | sh_amp alone with SEL open, the capacitance at BUS from a 1 MHz .ac at 0.5, 1.5 and 2.5 V (signoff/sh_amp.toml) |
+| model | one transient with settle's bus steps and one .ac of the loops, fitted by scripts/model_fit.tcl, then the model on the same steps in Icarus (model/settle_tb.sv) |
+| seq_tb | eight sequencers on one line clock, every group's window each cycle, every slot of groups 0 and 7 read through the model, line_start and reset inside windows |
+| seq_reset | mode_seq from unknown registers, and a reset at the rising edge and between the edges of every cycle of a line |
+| seq_flow | mode_seq through the stock flow at the slow and fast corners with a 5% derate (flow/seq_flow.tcl), each corner timed alone |
 
 The whole-channel benches measure the input charge in the detector branches and compare the bus with VRST minus that charge over Cint, where Cint follows the kit's cap_carea at the corner (scripts/channel_error.tcl).
 
 A whole-channel run starts in the previous line at cycle 397, while the S&H tracks, so that it holds a defined value before line 0 without an idle line. A channel_short run covers 138 us and takes about 5 CPU minutes, because the analog pixel clock keeps the time step short.
 
-Two planted faults show that the checks catch a designer's slip. tests/faults/leg_switches_on_mode.patch drives both leg switches from MODE instead of MODE_B, in the schematic and in the drawn core, and sh_current catches it (hold_current). tests/faults/mirror_drain_on_nd.patch joins the drain of M4 to ND in the layout script, and LVS of the drawn core catches it.
+Four planted faults show that the checks catch a designer's slip. Each is a patch that signoff applies to a copy.
 
-The project's own review of the plan is in doc/design_review.rst, and the design failures met so far are in doc/failures.md. signoff/pending lists every part that is not built yet, and CI prints it.
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/leg_switches_on_mode.patch | both leg switches driven from MODE instead of MODE_B, schematic and drawn core | hold_current (sh_current) |
+| tests/faults/leg_counts_swapped.patch | the unit counts of the high-current tail leg and the output-stage leg swapped, schematic and drawn core, which lowers the high-mode slew | settling (settle), 142 ns at ss_cold |
+| tests/faults/mirror_drain_on_nd.patch | the drain of M4 joined to ND in the layout script | LVS of the drawn core |
+| tests/faults/window_end_exclusive.patch | the end of the MODE window compared with < instead of <=, so every group's last slot is read in hold mode | seq_failures (seq_tb) |
+
+The project's own review of the plan is in doc/design_review.rst, and the design failures met so far are in doc/failures.md. signoff/pending lists whatever is not met or not built, and CI prints it. It holds nothing now.

@@ -16,7 +16,7 @@ The S&H op-amp (sh_amp) has two output-current settings. It idles in hold mode a
                      +----------------------------+   +------------+
 ```
 
-Every figure below names its run and the view it was simulated on. The S&H op-amp core is drawn in Magic, and every bench that holds it simulates its extracted netlist (capacitance only, parallel fingers merged). The other cells are schematics with estimated wire loads. The real-number model is not written yet, so no figure comes from the model.
+Every figure below names its run and the view it was simulated on. The S&H op-amp core is drawn in Magic, and every bench that holds it simulates its extracted netlist (capacitance only, parallel fingers merged). The other cells are schematics with estimated wire loads. The figures of the real-number S&H model say so, and come from the model run on parameters that its bench fitted to the extracted core at the same corner.
 
 ## Pins
 
@@ -192,8 +192,56 @@ The drawn S&H op-amp core, 70.0 um by 118.5 um. It passes the kit's DRC and matc
 
 ## Real-number model
 
-The figures of the real-number S&H model, and the read-out error over a whole line that it gives, are added here when its runs exist.
+model/sh_model.sv is a real-number SystemVerilog model of the S&H op-amp driving the bus, for records too long for the transistors. It has the ports mode, sel, held (the held output in hold mode), bus_in (the bus before its gate closes) and bus_out. When SEL closes, the output node (c_out) shares its charge with the bus (c_bus). In high-current mode a step that the loop would slew then ramps at the slew of its direction until it passes the target by the overshoot of that direction, because the closure kick drives the Miller node to a rail. From there a two-pole closed loop settles it, with w0² = ugf·p2, w0/Q = p2 and p2 = ugf·tan(pm), and its slew still limited. In high-current mode the target is the held value plus offset_high_mv. The op-amp counts as high-current only mode_ns after MODE rises, and until then the model settles with the hold-mode slew and loop, which cannot settle a slot.
+
+You give the model its parameters in a file of `name value` lines named by the plusarg `+sh_params=FILE`. A missing, repeated, unknown or unreadable parameter stops the simulation. model/sh_tt.params holds the parameters fitted at tt, and `make model-params` writes it again.
+
+### Parameters and agreement
+
+The model bench (command bench `model`) fits the parameters at each corner from one transient and one .ac of the extracted S&H core with the schematic bias and gates. The transient repeats the settling bench's bus steps, so its settle_ns is the transistors' figure at that corner. The bench then runs the model on the same steps in Icarus and compares the settling times. The figures below are from the model bench runs of `make line` at commit dead03a, which a CI run reproduces (model rows in the electrical table).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rising step, transistors (extracted core) | 42.82 ns | 58.07 ns | 31.40 ns |
+| Rising step, model | 42.96 ns | 56.93 ns | 31.87 ns |
+| Falling step, transistors (extracted core) | 25.55 ns | 30.64 ns | 20.80 ns |
+| Falling step, model | 25.27 ns | 29.70 ns | 20.79 ns |
+| settle_error_pct, slower step (limit 10%) | 0.33% | 1.96% | 1.49% |
+| Worse direction of the two | 1.13% | 3.07% | 1.49% |
+| slew_high_rise_v_per_us | 69.4 | 51.4 | 94.4 |
+| slew_high_fall_v_per_us | 234 | 212 | 265 |
+| ugf_high_mhz, pm_high_deg | 33.9, 82.6 | 29.2, 86.1 | 40.9, 79.8 |
+| ugf_hold_mhz, pm_hold_deg | 2.71, 68.2 | 2.37, 69.6 | 3.34, 67.0 |
+| offset_high_mv | -3.47 | -2.44 | -4.87 |
+| c_out_pf, c_bus_pf | 0.79, 3.00 | 0.86, 3.26 | 0.74, 2.74 |
+| mode_ns | 23 | 30 | 131 |
+
+The Line read-out on the model document lists every parameter and the limits of the model. The model draws the falling ramp straight, where the transistors fall fastest just after closure, and it takes each direction's overshoot from the 2 V step for smaller steps too, so it settles small steps late. It does not show the first-slot shift while VBP_SH recovers, which the mode_cycle bench holds under 0.5 mV on the transistors.
+
+### Line read-out
+
+`make line` fits the model at tt, ss_cold and ff_hot and reads out a whole line of 384 slots on it, with the line timing above and held levels across 0.5 V to 2.5 V that include full-scale steps between neighbouring slots. The bus is read at the end of each slot and compared with the held value. In the run at commit dead03a every slot was within 1 mV of its settled value at every corner, so the read-out error is the high-current offset alone: -3.47 mV at tt, -2.44 mV at ss_cold and -4.87 mV at ff_hot (model).
+
+![Read-out error over a line on the model](line_readout.png)
+
+Read-out error of every slot of a line against its held value, on the model with the parameters of each corner (`make line` at commit dead03a).
 
 ## Sequencer
 
-The figures of the sequencer's self-checking bench, its reset test and its pass through the kit's OpenROAD flow are added here when those runs exist.
+mode_seq is synthesisable SystemVerilog clocked by the pixel clock. Its window count stops after the last group, so a missing line_start never opens a window again.
+
+| Check | Result | Run |
+|---|---|---|
+| seq_tb, self-checking bench around mode_seq and the model | 49396 checks, 0 failures | signoff sim at commit dead03a, RTL and model with model/sh_tt.params |
+| seq_reset, unknown hc after power-up and after a reset at the rising edge and between the edges of every cycle | 0 unknowns in 3.14 million checks, 868 resets | same |
+| seq_flow, routing violations | 0 (0 DRC, 0 antenna nets) | same |
+| seq_flow, worst slack at the slow corner (1.08 V, 125 C) | 0.531 ns (hold; setup 126.3 ns) | same |
+| seq_flow, worst slack at the fast corner (1.32 V, -40 C) | 0.221 ns (hold; setup 127.3 ns) | same |
+
+seq_tb runs the eight groups' sequencers on one line clock and checks every group's MODE window cycle by cycle. Every slot of groups 0 and 7 is read through the model, and the bench checks that hc is high and has been high for mode_ns at each SEL closure and opening, and that the bus ends the slot within 1 mV of its held value plus the high-current offset. The runs include lines back to back, lines without line_start, a line_start and a reset inside the windows of groups 0 and 7, and one line after the resets.
+
+seq_flow takes mode_seq through the kit's stock OpenROAD flow on the 1.2 V standard cells with a 160 ns clock, the slow and fast corners and a 5% derate on cells and nets. Each corner is timed with its own Liberty alone. The block has 155 standard cells (1965 um² after synthesis) in an 80 um by 80 um core, because the stock power grid does not fit a smaller one.
+
+![Routed sequencer](seq_flow.png)
+
+The routed sequencer from seq_flow (`make seq-plot`).
