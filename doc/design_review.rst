@@ -58,7 +58,7 @@ the project now and the run that shows it.
      - The model shares charge at SEL closure, has two poles and takes its
        slew from the bus-step run.
      - model at every corner, model tests
-     - Met in CIRUN. settle_error_pct is 0.33% at tt, 1.96% at
+     - Met in the CI run at commit 380f8fe. settle_error_pct is 0.33% at tt, 1.96% at
        ss_cold and 1.49% at ff_hot (model against the extracted core). The
        model also slews past its target by a fitted overshoot, which the
        closure kick on the Miller node causes, and has a slew and an
@@ -93,7 +93,7 @@ the project now and the run that shows it.
      - channel_short of about a minute, the model bench of one .ac and one
        transient, planted faults aimed at short rows.
      - CI time printed by .ci/run
-     - Printed by every CI run. The first whole run took 312 s on 8 cores. With slot 383, the 47-gate loads, the drawn core and two planted faults it took 912 s. With the model bench (about 50 s a corner), the three sequencer benches (the flow about 150 s) and four planted faults, CIRUN took CITIME.
+     - Printed by every CI run. The first whole run took 312 s on 8 cores. With slot 383, the 47-gate loads, the drawn core and two planted faults it took 912 s. With the model bench (about 50 s a corner), the three sequencer benches (the flow about 150 s) and four planted faults, the CI run at commit 380f8fe took 790 s on 8 cores, the planted faults 62 s of it.
    * - S1
      - A bias that never starts sits at leakage, which is also its final
        current, so the start-up time is near zero and passes.
@@ -134,7 +134,7 @@ The first cut was read as netlists, benches and waveforms, and each case below
 was run as a copy of the project's own benches. A reviewer who had no part in
 the plan then read the specification and the revised plan by hand calculation
 and added L6 to L9. The figures in the status column come from the CI run at
-commit e0da051 unless another run is named.
+commit 380f8fe unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ commit e0da051 unless another run is named.
      - low
      - CI runs on 8 cores.
      - CI time printed by .ci/run
-     - 912 s on 8 cores. channel_short takes about 5 CPU minutes a run
+     - 790 s on 8 cores (CI run at commit 380f8fe). channel_short takes about 5 CPU minutes a run
        against the plan's 2, because a run covers 138 us with the analog
        pixel clock. A clock inside the Icarus image stopped ngspice (see the
        failure notes).

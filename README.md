@@ -2,7 +2,7 @@
 
 indsh is the column readout channel of an uncooled microbolometer focal-plane array on IHP SG13G2, built from sg13_hv devices on a single 3.3 V supply (3.0 V to 3.6 V, -40 C to 85 C). A CTIA integrates the difference between the active bolometer current and its blind reference on a 2 pF cap_cmim. A flip-around sample-and-hold stores the result and drives the shared 3 pF output bus in the channel's own slot.
 
-The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). It idles in a hold mode and enters a high-current mode only while its group of 48 channels owns the bus, which is 12% of a line. With the sh_current figures at tt on the extracted core (9.98 uA and 351.1 uA), the op-amp averages 0.88 x 9.98 + 0.12 x 351.1 = 51 uA over a line, against 351 uA for an op-amp that stays in high-current mode.
+The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). It idles in a hold mode and enters a high-current mode only while its group of 48 channels owns the bus, which is 12% of a line. With the sh_current figures at tt on the extracted core (9.98 uA and 351.1 uA, CI run at commit 380f8fe), the op-amp averages 0.88 x 9.98 + 0.12 x 351.1 = 51 uA over a line, against 351 uA for an op-amp that stays in high-current mode.
 
 ```
  detector pair       +-----------+         +--------------+         +-------------+
@@ -18,7 +18,7 @@ The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout 
 
 ## Results
 
-The figures below come from one CI run (CIRUN). Every bench uses the kit's models and the real bias_gm. The S&H op-amp core (sh_amp) is simulated as its extracted layout wherever a bench holds it, which is every S&H and whole-channel bench. The other cells are schematics with estimated wire loads. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The model rows come from the real-number S&H model with parameters that its bench fitted to the extracted core at the same corner, and the sequencer rows from its RTL in Icarus and its routed netlist.
+The figures below come from one CI run (.ci/run on a clean clone at commit 380f8fe, empty HOME, 790 s on 8 cores), which ended with SIGNOFF PASS for both configurations, channel and sh_amp. Every bench uses the kit's models and the real bias_gm. The S&H op-amp core (sh_amp) is simulated as its extracted layout wherever a bench holds it, which is every S&H and whole-channel bench. The other cells are schematics with estimated wire loads. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The model rows come from the real-number S&H model with parameters that its bench fitted to the extracted core at the same corner, and the sequencer rows from its RTL in Icarus and its routed netlist.
 
 | Row of the specification | Limit | tt | Worst in CI | View | Bench |
 |---|---|---|---|---|---|
@@ -195,7 +195,7 @@ Four planted faults show that the checks catch a designer's slip. Each is a patc
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/leg_switches_on_mode.patch | both leg switches driven from MODE instead of MODE_B, schematic and drawn core | hold_current (sh_current) |
-| tests/faults/leg_counts_swapped.patch | the unit counts of the high-current tail leg and the output-stage leg swapped, schematic and drawn core, which lowers the high-mode slew | settling (settle), 142 ns at ss_cold |
+| tests/faults/leg_counts_swapped.patch | the unit counts of the high-current tail leg and the output-stage leg swapped, schematic and drawn core, which lowers the high-mode slew | settling (settle), 142.1 ns at ss_cold in that CI run (78.5 ns at ff_hot, where it moves least) |
 | tests/faults/mirror_drain_on_nd.patch | the drain of M4 joined to ND in the layout script | LVS of the drawn core |
 | tests/faults/window_end_exclusive.patch | the end of the MODE window compared with < instead of <=, so every group's last slot is read in hold mode | seq_failures (seq_tb) |
 
