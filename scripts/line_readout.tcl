@@ -4,33 +4,45 @@
 namespace eval line_readout {}
 
 # slots of a read-out: a list of {slot held_v read_v error_mv}
+# Lines that begin with # are skipped.
 proc line_readout::read_csv {path slots} {
-    if {![file readable $path]} {
-        error "no read-out $path"
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
     }
-    set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    if {[lindex $lines 0] ne "slot,held_v,read_v,error_mv"} {
-        error "$path does not start with the header slot,held_v,read_v,error_mv"
-    }
+    set header ""
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
+    set number 0
+    foreach line $lines {
         incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {$header eq ""} {
+            set header $line
+            if {$header ne "slot,held_v,read_v,error_mv"} {
+                error "$path line $number is not the header slot,held_v,read_v,error_mv"
+            }
+            continue
+        }
         set fields [split $line ,]
         if {[llength $fields] != 4} {
-            error "$path line $number has [llength $fields] fields"
+            error "$path line $number has [llength $fields] fields, not 4"
         }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path line $number holds '$field'"
+        foreach field $fields check {integer double double double} {
+            if {![string is $check -strict $field]} {
+                error "$path holds '$field' where a number belongs, so line $number does not parse"
             }
         }
-        if {[lindex $fields 0] != $number - 2} {
-            error "$path line $number holds slot [lindex $fields 0], not [expr {$number - 2}]"
+        if {[lindex $fields 0] != [llength $rows]} {
+            error "$path line $number holds slot [lindex $fields 0], expected [llength $rows]"
         }
         lappend rows $fields
+    }
+    if {$header eq ""} {
+        error "$path has no header"
     }
     if {[llength $rows] != $slots} {
         error "$path holds [llength $rows] slots, not $slots"

@@ -2,6 +2,7 @@
 # Datasheet curves
 
 source [file join [file dirname [file normalize [info script]]] inl.tcl]
+source [file join [file dirname [file normalize [info script]]] line_readout.tcl]
 
 namespace eval plot {
     variable width 640
@@ -446,51 +447,13 @@ proc read_columns {path {least 2}} {
     return $columns
 }
 
-# Read a line read-out file: a header of slot,held_v,read_v,error_mv and one
-# row for each slot 0 to 383. Lines that begin with # are skipped.
+# slots and errors of a line read-out
 proc read_line_csv {path} {
-    if {[catch {open $path} channel]} {
-        error "cannot read $path"
-    }
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header ""
     set slots {}
     set errors {}
-    set line_number 0
-    foreach line $lines {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {$header eq ""} {
-            set header $line
-            if {$header ne "slot,held_v,read_v,error_mv"} {
-                error "$path line $line_number is not the header slot,held_v,read_v,error_mv"
-            }
-            continue
-        }
-        set fields [split $line ,]
-        if {[llength $fields] != 4} {
-            error "$path line $line_number has [llength $fields] fields, not 4"
-        }
-        lassign $fields slot held read error_mv
-        if {![string is integer -strict $slot] || ![string is double -strict $held]
-                || ![string is double -strict $read] || ![string is double -strict $error_mv]} {
-            error "$path line $line_number does not parse"
-        }
-        if {$slot != [llength $slots]} {
-            error "$path line $line_number holds slot $slot, expected [llength $slots]"
-        }
-        lappend slots $slot
-        lappend errors $error_mv
-    }
-    if {$header eq ""} {
-        error "$path has no header"
-    }
-    if {[llength $slots] != 384} {
-        error "$path holds [llength $slots] slots, not 384"
+    foreach row [line_readout::read_csv $path 384] {
+        lappend slots [lindex $row 0]
+        lappend errors [lindex $row 3]
     }
     return [list $slots $errors]
 }
