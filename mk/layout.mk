@@ -1,28 +1,38 @@
-# Drawn S&H core
+# Drawn leaf cells
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout
+# cells drawn by layout/CELL.tcl, and those drawn at the full pitch, which are
+# also judged as a row of four
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+ROWS := $(basename $(notdir $(wildcard spice/*_row.spice)))
+PITCH := 70
 
-layout: build/layout/sh_amp.gds
+.PHONY: layout extracted test-merge-fingers
 
-# draw the cell in Magic from its script
+layout: $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout/%.gds)
+
+# draw a cell in Magic from its script, then add EXTBlock with KLayout
 # Magic reads stdin once the script stops, so an error in the script ends the
 # run at end of file, and the log must show the script's last line.
-build/layout/sh_amp.gds: layout/sh_amp.tcl
-	@mkdir -p $(@D)
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_amp.tcl </dev/null >build/layout/sh_amp.log 2>&1; \
-	grep '^sh_amp: wrote' build/layout/sh_amp.log || { tail -20 build/layout/sh_amp.log; rm -f $@; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p $(@D) build/lef
+	@rm -f $@ build/lef/$*.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1; \
+	grep '^$*: wrote' build/layout/$*.log || { tail -20 build/layout/$*.log; rm -f $@ build/lef/$*.lef; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
-.PHONY: extracted test-merge-fingers
+# place four copies of a full-pitch cell side by side
+build/layout/%_row.gds: build/layout/%.gds spice/%_row.spice layout/row.py
+	$(PYTHON_EXE) layout/row.py $* $(PITCH) || { rm -f $@; exit 1; }
 
-extracted: build/extracted/sh_amp_merged.spice
+extracted: $(DRAWN:%=build/extracted/%_merged.spice)
 
-# extract the core with Magic, then merge its parallel fingers for the channel benches
-build/extracted/sh_amp_merged.spice: build/layout/sh_amp.gds build/netlist/sh_amp.spice scripts/merge_fingers.tcl
-	signoff extract signoff/sh_amp.toml sh_amp
-	tclsh scripts/merge_fingers.tcl build/extracted/sh_amp.spice $@
+# extract a cell with Magic, then merge its parallel fingers for the channel benches
+build/extracted/%_merged.spice: build/layout/%.gds build/netlist/%.spice scripts/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 # known netlists through the finger merge
 test-merge-fingers:

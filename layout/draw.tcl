@@ -1,0 +1,97 @@
+# Drawing procedures for the layout scripts
+
+# paint a rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# draw wires of a given width about a center line
+proc hwire {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# paint a pad about a point, width along x and height along y
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# drop a via1 cut; m1 runs vertically (v) or horizontally (h), m2 horizontally
+proc via1 {x y {m1 v}} {
+    if {$m1 eq "v"} {
+        pad m1 $x $y 0.22 0.30
+    } else {
+        pad m1 $x $y 0.30 0.21
+    }
+    pad m2 $x $y 0.30 0.20
+    pad via1 $x $y 0.20 0.20
+}
+
+# drop a via2 cut from a horizontal m2 wire to a vertical m3 wire
+proc via2 {x y} {
+    pad m2 $x $y 0.30 0.20
+    pad m3 $x $y 0.20 0.30
+    pad via2 $x $y 0.20 0.20
+}
+
+# stack cuts from m2 up to m4, with pads large enough for the area rules
+proc stack24 {x y} {
+    pad m2 $x $y 0.40 0.40
+    pad m3 $x $y 0.40 0.40
+    pad m4 $x $y 0.40 0.40
+    pad via2 $x $y 0.20 0.20
+    pad via3 $x $y 0.20 0.20
+}
+
+# stack cuts from m1 up to m4
+proc stack14 {x y {m1 v}} {
+    via1 $x $y $m1
+    stack24 $x $y
+}
+
+# drop a via3 cut
+proc via3 {x y} {
+    pad m3 $x $y 0.40 0.40
+    pad m4 $x $y 0.40 0.40
+    pad via3 $x $y 0.20 0.20
+}
+
+# drop a via4 cut
+proc via4 {x y} {
+    pad m4 $x $y 0.40 0.40
+    pad m5 $x $y 0.40 0.40
+    pad via4 $x $y 0.20 0.20
+}
+
+# drop a TopVia1 cut from m5; the TopMetal1 (m6) around it is drawn apart
+proc via5 {x y} {
+    pad m5 $x $y 0.80 0.80
+    pad via5 $x $y 0.62 0.62
+}
+
+# place one of the kit's device generators with its outline's lower left at x, y
+proc device {instance name x y parameters} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::$name $instance {*}$parameters doports 0
+}
+
+# label a port on metal and make it a pin of the LEF abstract
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# write the GDS and the LEF abstract of the cell
+# Magic leaves EXTBlock off rppd; the make rule adds it with KLayout.
+proc write_views {cell} {
+    file mkdir build/layout build/lef
+    gds write build/layout/$cell.gds
+    lef write build/lef/$cell.lef
+}
