@@ -9,7 +9,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: all netlist layout sim signoff test test-channel-error clean
+.PHONY: all netlist layout sim signoff test test-channel-error test-netlist clean
+
+# a recipe that fails leaves no target
+.DELETE_ON_ERROR:
 
 
 all: netlist rtl layout extracted
@@ -17,10 +20,16 @@ all: netlist rtl layout extracted
 # netlist every leaf cell
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
-	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< 2>/dev/null
-	@grep -q '^\*\*\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+# xschem writes into a folder of its own, and the netlist moves into place
+# only when xschem exits cleanly and the netlist holds the cell's ports and devices.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/check_netlist.tcl
+	@mkdir -p $(@D)/$*.new $(HOME)/.xschem
+	@rm -f $@ $(@D)/$*.new/$*.spice
+	@test -f $(XSCHEMRC) || { echo "no xschemrc at $(XSCHEMRC): set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D)/$*.new $< </dev/null \
+		|| { echo "xschem failed on $< with status $$?"; rm -rf $(@D)/$*.new; exit 1; }
+	@tclsh scripts/check_netlist.tcl $< xschem/$*.sym $(@D)/$*.new/$*.spice || { rm -rf $(@D)/$*.new; exit 1; }
+	@mv $(@D)/$*.new/$*.spice $@ && rm -rf $(@D)/$*.new
 
 # one bench at one corner: make sim BENCH=channel CORNER=tt
 BENCH ?= channel
@@ -35,11 +44,14 @@ signoff: all
 	done
 
 # measurement scripts and the sequencer
-TESTS := test-channel-error test-rtl test-startup-meas test-sh test-ctia test-crossed test-bus-gate test-merge-fingers test-flow test-model test-datasheet test-plots
+TESTS := test-netlist test-channel-error test-rtl test-startup-meas test-sh test-ctia test-crossed test-bus-gate test-merge-fingers test-flow test-model test-datasheet test-plots
 test: $(TESTS)
 
 test-channel-error:
 	tclsh tests/test_channel_error.tcl
+
+test-netlist:
+	tclsh tests/test_netlist.tcl
 
 clean:
 	rm -rf build
