@@ -35,7 +35,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/check_netlist.tcl
 BENCH ?= channel
 CORNER ?= tt
 sim: all
-	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
+	tclsh scripts/watch_sim.tcl signoff/channel.toml $(BENCH) $(CORNER)
 
 # whole sign-off of every configuration
 signoff: all

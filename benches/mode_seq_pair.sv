@@ -40,4 +40,13 @@ module mode_seq_pair (
         .hc(hc_third)
     );
 
+    // report progress every 50 pixel clocks
+    // A whole-channel run takes minutes, and its log is the only sign of life.
+    int unsigned cycles = 0;
+    always @(posedge clk) begin
+        cycles <= cycles + 1;
+        if (cycles % 50 == 49)
+            $display("progress: %0d pixel clocks, %0.1f us simulated", cycles + 1, $realtime / 1000.0);
+    end
+
 endmodule
