@@ -33,10 +33,49 @@ C {lab_pin.sym} -20 140 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 170 0 1 {name=l15 lab=DEGEN}
 C {lab_pin.sym} 20 140 0 1 {name=l16 lab=VSS}
 T {K=4} 70 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R1 w=0.5u l=44.5u model=rppd body=VSS spiceprefix=X b=5 m=1}
-C {lab_pin.sym} 0 250 0 1 {name=l17 lab=DEGEN}
-C {lab_pin.sym} 0 310 0 1 {name=l18 lab=VSS}
-T {139 kOhm sets 1 uA at tt} 50 270 0 0 0.25 0.25 {}
+T {R1: 14 straight segments in series, 137.6 kOhm sets 1 uA at tt} 0 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R1A w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 250 0 1 {name=lr0t lab=DEGEN}
+C {lab_pin.sym} 0 310 0 1 {name=lr0b lab=RS1}
+C {sg13g2_pr/rppd.sym} 80 280 0 0 {name=R1B w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 250 0 1 {name=lr1t lab=RS1}
+C {lab_pin.sym} 80 310 0 1 {name=lr1b lab=RS2}
+C {sg13g2_pr/rppd.sym} 160 280 0 0 {name=R1C w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 250 0 1 {name=lr2t lab=RS2}
+C {lab_pin.sym} 160 310 0 1 {name=lr2b lab=RS3}
+C {sg13g2_pr/rppd.sym} 240 280 0 0 {name=R1D w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 250 0 1 {name=lr3t lab=RS3}
+C {lab_pin.sym} 240 310 0 1 {name=lr3b lab=RS4}
+C {sg13g2_pr/rppd.sym} 320 280 0 0 {name=R1E w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 250 0 1 {name=lr4t lab=RS4}
+C {lab_pin.sym} 320 310 0 1 {name=lr4b lab=RS5}
+C {sg13g2_pr/rppd.sym} 400 280 0 0 {name=R1F w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 250 0 1 {name=lr5t lab=RS5}
+C {lab_pin.sym} 400 310 0 1 {name=lr5b lab=RS6}
+C {sg13g2_pr/rppd.sym} 480 280 0 0 {name=R1G w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 250 0 1 {name=lr6t lab=RS6}
+C {lab_pin.sym} 480 310 0 1 {name=lr6b lab=RS7}
+C {sg13g2_pr/rppd.sym} 560 280 0 0 {name=R1H w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 250 0 1 {name=lr7t lab=RS7}
+C {lab_pin.sym} 560 310 0 1 {name=lr7b lab=RS8}
+C {sg13g2_pr/rppd.sym} 640 280 0 0 {name=R1I w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 250 0 1 {name=lr8t lab=RS8}
+C {lab_pin.sym} 640 310 0 1 {name=lr8b lab=RS9}
+C {sg13g2_pr/rppd.sym} 720 280 0 0 {name=R1J w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 250 0 1 {name=lr9t lab=RS9}
+C {lab_pin.sym} 720 310 0 1 {name=lr9b lab=RS10}
+C {sg13g2_pr/rppd.sym} 800 280 0 0 {name=R1K w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 250 0 1 {name=lr10t lab=RS10}
+C {lab_pin.sym} 800 310 0 1 {name=lr10b lab=RS11}
+C {sg13g2_pr/rppd.sym} 880 280 0 0 {name=R1L w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 250 0 1 {name=lr11t lab=RS11}
+C {lab_pin.sym} 880 310 0 1 {name=lr11b lab=RS12}
+C {sg13g2_pr/rppd.sym} 960 280 0 0 {name=R1M w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 250 0 1 {name=lr12t lab=RS12}
+C {lab_pin.sym} 960 310 0 1 {name=lr12b lab=RS13}
+C {sg13g2_pr/rppd.sym} 1040 280 0 0 {name=R1N w=0.5u l=19.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 250 0 1 {name=lr13t lab=RS13}
+C {lab_pin.sym} 1040 310 0 1 {name=lr13b lab=VSS}
 T {start-up} 460 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -300 0 0 {name=MS1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l19 lab=VBP_CORE}
@@ -81,22 +120,3 @@ C {lab_pin.sym} 1380 -160 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 1420 -130 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1420 -160 0 1 {name=l44 lab=VSS}
 T {copy of M1} 1470 -170 0 0 0.25 0.25 {}
-T {wire load} 960 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 140 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 110 0 1 {name=l45 lab=VBN}
-C {lab_pin.sym} 1000 170 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 140 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 110 0 1 {name=l47 lab=VBP_CORE}
-C {lab_pin.sym} 1100 170 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 140 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 110 0 1 {name=l49 lab=DEGEN}
-C {lab_pin.sym} 1200 170 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 140 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 110 0 1 {name=l51 lab=KICK}
-C {lab_pin.sym} 1300 170 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 140 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 110 0 1 {name=l53 lab=VBP_CTIA}
-C {lab_pin.sym} 1400 170 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 140 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 110 0 1 {name=l55 lab=VBP_SH}
-C {lab_pin.sym} 1500 170 0 1 {name=l56 lab=VSS}

@@ -8,9 +8,7 @@ T {pass pair} -40 -240 0 0 0.3 0.3 {}
 T {1u/0.45u: 2.6 kOhm with PMOS at mid-rail} 50 -160 0 0 0.2 0.2 {}
 T {2u/0.4u: hv PMOS at minimum L, twice W for the lower mobility} 50 -10 0 0 0.2 0.2 {}
 T {half W: each takes back half the channel charge} 200 -80 0 0 0.2 0.2 {}
-T {1 fF: about 30 um of Metal1} 560 -80 0 0 0.2 0.2 {}
 T {dummies, half size, opposite phase} 200 -240 0 0 0.3 0.3 {}
-T {wire load} 560 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=A}
 C {iopin.sym} -300 -130 0 0 {name=p2 lab=B}
 C {ipin.sym} -300 -100 0 0 {name=p3 lab=CK}
@@ -47,9 +45,3 @@ C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=B}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=CK}
 C {lab_pin.sym} 420 30 0 1 {name=l23 lab=B}
 C {lab_pin.sym} 420 0 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 600 -140 0 0 {name=CWA model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 -170 0 1 {name=l25 lab=A}
-C {lab_pin.sym} 600 -110 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -140 0 0 {name=CWB model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 -170 0 1 {name=l27 lab=B}
-C {lab_pin.sym} 700 -110 0 1 {name=l28 lab=VSS}

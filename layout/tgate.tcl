@@ -1,0 +1,123 @@
+# Transmission gate
+
+source layout/draw.tcl
+
+# start a fresh cell with fixed generated names
+random seed 1
+drc off
+load tgate -force
+box values 0 0 0 0
+
+# NMOS row
+# Neighbours share a side of their substrate ring, which only the pass
+# device contacts, so no two contact rows overlap. Each dummy has both
+# terminals on its own side's node.
+puts "tgate: NMOS row"
+set nmos_pitch 1.85
+set mn_y 0.0
+device mnda sg13_hv_nmos 0 $mn_y {w 0.5 l 0.45 nf 1 m 1 guard 1 grc 0 topc 1 botc 1
+    viasrc 0 viadrn 0 viagate 0}
+device mn sg13_hv_nmos $nmos_pitch $mn_y {w 1 l 0.45 nf 1 m 1 guard 1 topc 1 botc 1
+    viasrc 0 viadrn 0 viagate 0}
+device mndb sg13_hv_nmos [expr {2 * $nmos_pitch}] $mn_y {w 0.5 l 0.45 nf 1 m 1 guard 1 glc 0 topc 1 botc 1
+    viasrc 0 viadrn 0 viagate 0}
+
+# PMOS row, centred over the NMOS row
+puts "tgate: PMOS row"
+set pmos_pitch 1.8
+set mp_x 0.075
+set mp_y 3.75
+device mpda sg13_hv_pmos $mp_x $mp_y {w 1 l 0.4 nf 1 m 1 guard 1 grc 0 topc 1 botc 1
+    viasrc 0 viadrn 0 viagate 0}
+device mp sg13_hv_pmos [expr {$mp_x + $pmos_pitch}] $mp_y {w 2 l 0.4 nf 1 m 1 guard 1 topc 1 botc 1
+    viasrc 0 viadrn 0 viagate 0}
+device mpdb sg13_hv_pmos [expr {$mp_x + 2 * $pmos_pitch}] $mp_y {w 1 l 0.4 nf 1 m 1 guard 1 glc 0 topc 1 botc 1
+    viasrc 0 viadrn 0 viagate 0}
+
+# strip and gate centres of the k-th device in a row
+proc nmos_left {k} { return [expr {$::nmos_pitch * $k + 0.51}] }
+proc nmos_right {k} { return [expr {$::nmos_pitch * $k + 1.34}] }
+proc nmos_gate {k} { return [expr {$::nmos_pitch * $k + 0.925}] }
+proc pmos_left {k} { return [expr {$::mp_x + $::pmos_pitch * $k + 0.51}] }
+proc pmos_right {k} { return [expr {$::mp_x + $::pmos_pitch * $k + 1.29}] }
+proc pmos_gate {k} { return [expr {$::mp_x + $::pmos_pitch * $k + 0.9}] }
+
+# widen every gate contact for the metal area rule
+foreach k {0 1 2} {
+    pad m1 [nmos_gate $k] [expr {$mn_y + 0.37}] 0.46 0.20
+    pad m1 [pmos_gate $k] [expr {$mp_y + 0.37}] 0.46 0.20
+}
+foreach k {0 2} {
+    pad m1 [nmos_gate $k] [expr {$mn_y + 1.31}] 0.46 0.20
+    pad m1 [pmos_gate $k] [expr {$mp_y + 1.81}] 0.46 0.20
+}
+pad m1 [nmos_gate 1] [expr {$mn_y + 1.81}] 0.46 0.20
+pad m1 [pmos_gate 1] [expr {$mp_y + 2.81}] 0.46 0.20
+
+# A and B
+# Each row carries A and B on one m2 line, split under the pass device, and
+# m3 risers join the rows at the outer strips.
+puts "tgate: A and B"
+set a_x 0.55
+set b_x 5.0
+foreach y0 [list $mn_y $mp_y] left {nmos_left pmos_left} right {nmos_right pmos_right} {
+    set y [expr {$y0 + 0.84}]
+    hwire m2 $y [expr {$a_x - 0.15}] [expr {[$left 1] + 0.15}]
+    hwire m2 $y [expr {[$right 1] - 0.15}] [expr {$b_x + 0.15}]
+    foreach x [list [$left 0] [$right 0] [$left 1]] {
+        via1 $x $y
+    }
+    foreach x [list [$right 1] [$left 2] [$right 2]] {
+        via1 $x $y
+    }
+    via2 $a_x $y
+    via2 $b_x $y
+}
+set rail_top [expr {$mp_y + 3.33}]
+vwire m3 $a_x [expr {$mn_y + 0.69}] [expr {$mp_y + 0.99}] 0.3
+vwire m3 $b_x [expr {$mn_y + 0.69}] [expr {$mp_y + 0.99}] 0.3
+
+# CK: MN from its top contact, the PMOS dummies from their bottom ones
+puts "tgate: clocks"
+set ck_y [expr {$mp_y + 0.37}]
+set centre [nmos_gate 1]
+via1 $centre [expr {$mn_y + 1.81}] h
+vwire m2 $centre [expr {$mn_y + 1.71}] $ck_y
+hwire m2 $ck_y [expr {[pmos_gate 0] - 0.15}] [expr {[pmos_gate 2] + 0.15}]
+via1 [pmos_gate 0] $ck_y h
+via1 [pmos_gate 2] $ck_y h
+
+# CK_B: the NMOS dummies from below, MP from above, joined by an m3 riser
+set ckb_y [expr {$mn_y + 0.37}]
+set ckb_top [expr {$mp_y + 2.81}]
+hwire m2 $ckb_y [expr {[nmos_gate 0] - 0.15}] [expr {[nmos_gate 2] + 0.15}]
+via1 [nmos_gate 0] $ckb_y h
+via1 [nmos_gate 2] $ckb_y h
+via1 [pmos_gate 1] $ckb_top h
+via2 $centre $ckb_y
+via2 $centre $ckb_top
+pad m2 $centre $ckb_top 0.6 0.3
+vwire m3 $centre [expr {$ckb_y - 0.15}] [expr {$ckb_top + 0.15}]
+
+# label the ports
+pin A m3 [expr {$a_x - 0.15}] [expr {$mn_y + 1.5}] [expr {$a_x + 0.15}] [expr {$mn_y + 2.5}]
+pin B m3 [expr {$b_x - 0.15}] [expr {$mn_y + 1.5}] [expr {$b_x + 0.15}] [expr {$mn_y + 2.5}]
+pin CK m2 [expr {[pmos_gate 0] - 0.15}] [expr {$ck_y - 0.1}] [expr {[pmos_gate 0] + 0.15}] [expr {$ck_y + 0.1}]
+pin CK_B m3 [expr {$centre - 0.1}] [expr {$mn_y + 2.5}] [expr {$centre + 0.1}] [expr {$mn_y + 3.0}]
+pin VSS m1 0.5 [expr {$mn_y - 0.08}] 1.5 [expr {$mn_y + 0.08}]
+pin VDD m1 [expr {$mp_x + $pmos_pitch + 0.3}] [expr {$rail_top - 0.23}] [expr {$mp_x + $pmos_pitch + 1.5}] [expr {$rail_top - 0.07}]
+
+# fix the outline half a spacing rule beyond every shape
+select top cell
+lassign [select bbox] x1 y1 x2 y2
+select clear
+set margin 0.5
+set outline [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+box values {*}$outline
+units internal
+property FIXED_BBOX [box values]
+units microns
+
+write_views tgate
+puts [format "tgate: wrote build/layout/tgate.gds, %.2f x %.2f um" [expr {[lindex $outline 2] - [lindex $outline 0]}] [expr {[lindex $outline 3] - [lindex $outline 1]}]]
+quit -noprompt
