@@ -8,6 +8,9 @@ drc off
 load bias_gm -force
 box values 0 0 0 0
 
+# Every branch carries about 1 uA, far inside the current density rule of
+# "SG13G2 Process Specification", section 2.15, on minimum wires and single cuts.
+
 # the m3 trunks between the PMOS and NMOS columns
 set trunk(VBP_CTIA) 3.55
 set trunk(VBP_SH) 4.0

@@ -8,6 +8,10 @@ drc off
 load tgate -force
 box values 0 0 0 0
 
+# Closing across the 2 pF Cint passes about 0.5 mA for a few nanoseconds.
+# The average is microamps, far inside the current density rule of "SG13G2
+# Process Specification", section 2.15.
+
 # NMOS row
 # Neighbours share a side of their substrate ring, which only the pass
 # device contacts, so no two contact rows overlap. Each dummy has both
