@@ -61,3 +61,9 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **seq_tb ran lines of 435 cycles.** Its cycle wait read the reference count before the count's update at the clock edge, so every LINE_START landed one cycle late. It now reads the count 1 ns after the edge, and the bench's own count of slots read showed the fault.
 - **The flow stopped at the power grid (PDN-0185).** The stock grid's top-metal stripes did not fit a 40 um by 40 um core. The core is now 80 um by 80 um in a 120 um by 120 um die.
 - **A stopped simulation exited 0.** `vvp -n` treats a $stop or a signal as a normal finish. The logic benches run with `vvp -N`.
+
+## Drawn leaves
+
+- **Contact bars on shared guard rings.** Where two generator devices of bias_gm or tgate shared a side of their guard rings, both drew a contact row there at different heights, and DRC reported CntB.a1, CntB.b, CntB.b2 and CntB.h1. Only one device now contacts a shared side.
+- **The bias schematic stopped at 10 ps without its wire loads.** With the 5 fF estimates gone from VBN and DEGEN, the start-up bench at the 0.1 us ramp stopped with a time step too small from the all-zero initial state (tt, schematic). The extracted bias carries 24 fF on VBN and starts in 5.73 us, and the benches simulate the extraction. A schematic run of startup still stops, so that view is not used for start-up.
+- **The bias resistor had five bends.** Magic's rppd generator draws straight bodies only, so R1 became 14 straight segments of 0.5u/19.08u in series in the schematic and the layout. The resistance moves by +0.025% at tt and the bias current by -0.04%.
