@@ -1,8 +1,6 @@
 # S&H op-amp core
 
-# set up a fresh cell
-set out_dir build/layout
-file mkdir $out_dir
+source layout/draw.tcl
 
 # fix the seed, so the generated cells keep their names from run to run
 random seed 1
@@ -13,104 +11,44 @@ box values 0 0 0 0
 # size the cell in um from its lower left corner, BUS on the bottom edge
 set cell_width 70.0
 set cell_height 118.5
-set rail_width 2.4
 
-# paint a rectangle
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+# Supplies and current density
+# Wires and cuts that carry the high-mode currents (280 uA to 350 uA) follow
+# SG13G2 Process Specification, section 2.15 Maximum Current Densities:
+# Metal2 to Metal5 carry 0.6 mA up to 0.3 um wide and 2 mA/um above, and a
+# Via1 to Via4 cut 0.4 mA. Every such joint has two cuts, and every such wire
+# is 0.4 um wide or more, or fed from both ends.
 
-# draw wires of a given width about a center line
-proc hwire {layer y x1 x2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-proc vwire {layer x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
+# run the rails across the full width, the only m4 that reaches the side edges
+set vss_rail {2.5 6.5}
+set vdd_rail {115.0 118.0}
+rect m4 0 [lindex $vss_rail 0] $cell_width [lindex $vss_rail 1]
+rect m4 0 [lindex $vdd_rail 0] $cell_width [lindex $vdd_rail 1]
+pin VSS m4 0 [lindex $vss_rail 0] $cell_width [lindex $vss_rail 1]
+pin VDD m4 0 [lindex $vdd_rail 0] $cell_width [lindex $vdd_rail 1]
 
-# paint a pad about a point, width along x and height along y
-proc pad {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
+# drop a VDD spine beside the unit array, and a strap to the bus gate's well
+set spine {0.3 2.7}
+rect m4 [lindex $spine 0] 7.1 [lindex $spine 1] [lindex $vdd_rail 1]
+hwire m4 7.4 [lindex $spine 0] 56.7 0.6
 
-# drop a via1 cut; m1 runs vertically (v) or horizontally (h), m2 horizontally
-proc via1 {x y {m1 v}} {
-    if {$m1 eq "v"} {
-        pad m1 $x $y 0.22 0.30
-    } else {
-        pad m1 $x $y 0.30 0.21
-    }
-    pad m2 $x $y 0.30 0.20
-    pad via1 $x $y 0.20 0.20
-}
-
-# drop a via2 cut from a horizontal m2 wire to a vertical m3 wire
-proc via2 {x y} {
-    pad m2 $x $y 0.30 0.20
-    pad m3 $x $y 0.20 0.30
-    pad via2 $x $y 0.20 0.20
-}
-
-# stack cuts from m2 up to m4, with pads large enough for the area rules
-proc stack24 {x y} {
-    pad m2 $x $y 0.40 0.40
-    pad m3 $x $y 0.40 0.40
-    pad m4 $x $y 0.40 0.40
-    pad via2 $x $y 0.20 0.20
-    pad via3 $x $y 0.20 0.20
-}
-
-# stack cuts from m1 up to m4
-proc stack14 {x y {m1 v}} {
-    via1 $x $y $m1
+# drop two stacked m2 to m4 cuts side by side
+proc stack24_double {x y} {
     stack24 $x $y
+    stack24 [expr {$x + 0.66}] $y
+    foreach layer {m2 m3 m4} {
+        pad $layer [expr {$x + 0.33}] $y 1.06 0.40
+    }
 }
 
-# drop a via3 cut
-proc via3 {x y} {
-    pad m3 $x $y 0.40 0.40
-    pad m4 $x $y 0.40 0.40
-    pad via3 $x $y 0.20 0.20
+# drop two via2 cuts one above the other where a wide m2 leg meets an m3 trunk
+proc via2_double {x y} {
+    pad m2 $x $y 0.40 0.70
+    pad m3 $x $y 0.40 0.70
+    foreach dy {-0.23 0.23} {
+        pad via2 $x [expr {$y + $dy}] 0.20 0.20
+    }
 }
-
-# drop a via4 cut
-proc via4 {x y} {
-    pad m4 $x $y 0.40 0.40
-    pad m5 $x $y 0.40 0.40
-    pad via4 $x $y 0.20 0.20
-}
-
-# drop a TopVia1 cut from m5; the TopMetal1 (m6) around it is drawn apart
-proc via5 {x y} {
-    pad m5 $x $y 0.80 0.80
-    pad via5 $x $y 0.62 0.62
-}
-
-# place one of the kit's device generators with its outline's lower left at x, y
-proc device {instance name x y parameters} {
-    box values $x $y $x $y
-    magic::gencell sg13g2::$name $instance {*}$parameters doports 0
-}
-
-# label a port on metal at the cell edge
-proc port {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-# draw the rails
-rect m4 0 0 $rail_width $cell_height
-rect m4 [expr {$cell_width - $rail_width}] 0 $cell_width $cell_height
-port VDD m4 0 [expr {$cell_height - 1}] $rail_width $cell_height
-port VSS m4 [expr {$cell_width - $rail_width}] [expr {$cell_height - 1}] $cell_width $cell_height
-
-# add a VSS plate along the bottom and a VDD strap to the bus gate's well
-rect m4 8.0 2.5 $cell_width 6.5
-hwire m4 7.4 0 56.7 0.6
 
 # place the m3 trunks beside the unit array
 set trunk(TAIL_SW) 43.0
@@ -137,14 +75,24 @@ set mirror_gate_high [expr {$mirror_y + 2.81}]
 proc mirror_strip {k} { return [expr {$::mirror_x + 0.51 + 0.88 * $k}] }
 proc mirror_gate {f} { return [expr {$::mirror_x + 0.95 + 0.88 * $f}] }
 
-# run the drain tracks, VSS out to the plate on the left
-hwire m2 $mirror_track(VSS) 8.8 [mirror_strip 22]
-hwire m2 $mirror_track(OUT) [mirror_strip 2] [expr {$trunk(OUT) + 0.15}]
+# run the drain tracks
+hwire m2 $mirror_track(VSS) 7.7 31.56
+hwire m2 $mirror_track(OUT) 11.05 [expr {$trunk(OUT) + 0.2}]
 hwire m2 $mirror_track(ND) [mirror_strip 8] 26.15
 hwire m2 $mirror_track(N1) [mirror_strip 14] 27.15
-stack24 9.0 $mirror_track(VSS)
 via1 $mirror_x $mirror_track(VSS)
-via2 $trunk(OUT) $mirror_track(OUT)
+
+# take stage 2's VSS down to the rail at both ends of the row
+stack24_double 7.9 $mirror_track(VSS)
+rect m2 31.06 3.0 31.56 $mirror_track(VSS)
+stack24_double 30.7 3.1
+
+# feed the OUT track from both ends, the left end by a return under the row
+via2_double $trunk(OUT) $mirror_track(OUT)
+via2 11.25 $mirror_track(OUT)
+via2 11.77 $mirror_track(OUT)
+rect m3 11.15 1.0 11.87 [expr {$mirror_track(OUT) + 0.15}]
+rect m3 11.15 1.0 [expr {$trunk(OUT) + 0.2}] 1.4
 
 # contact the sources and drains
 foreach k {0 1 3 5 7 9 11 13 15 17 19 21 22} {
@@ -198,19 +146,19 @@ set pair_rows [list \
          a_contact 4.29 b_contact 7.73 dummy_contact 7.73 \
          track [dict create N1 5.7 ND 6.4 TAIL 7.1]]]
 
-# run INP below and above the pair and INN between its rows
+# run INP across the full width below the pair, and above it, and INN between its rows
 set inp_low [expr {$pair_y + 0.37}]
 set inp_high [expr {$pair_y + 7.73}]
 set inn_mid [expr {$pair_y + 4.05}]
-hwire m2 $inp_low 0 [expr {[pair_gate 8] + 0.15}]
+hwire m2 $inp_low 0 $cell_width
 hwire m2 $inp_high 14.35 [expr {[pair_gate 8] + 0.15}]
 rect m2 [expr {[pair_gate 1] - 0.15}] [expr {$pair_y + 3.66}] [expr {[pair_gate 8] + 0.15}] [expr {$pair_y + 4.44}]
-hwire m2 $inn_mid 0 [expr {[pair_gate 1] - 0.1}] 0.3
+hwire m2 $inn_mid 1.0 [expr {[pair_gate 1] - 0.1}] 0.3
 vwire m3 14.5 [expr {$inp_low - 0.15}] [expr {$inp_high + 0.15}]
 via2 14.5 $inp_low
 via2 14.5 $inp_high
-port INP m2 0 [expr {$inp_low - 0.1}] 0.3 [expr {$inp_low + 0.1}]
-port INN m2 0 [expr {$inn_mid - 0.15}] 0.3 [expr {$inn_mid + 0.15}]
+pin INP m2 0 [expr {$inp_low - 0.1}] $cell_width [expr {$inp_low + 0.1}]
+pin INN m2 1.0 [expr {$inn_mid - 0.15}] 2.0 [expr {$inn_mid + 0.15}]
 
 foreach row $pair_rows {
     dict with row {}
@@ -296,7 +244,7 @@ foreach x [list [mbn_strip 0] [mbn_strip 2] [mbp_strip 0] [mbp_strip 2] [mbp_str
 via2 $trunk(OUT) $bus_out_y
 via2 55.0 $bus_y
 vwire m3 55.0 0 [expr {$bus_y + 0.15}]
-port BUS m3 54.9 0 55.1 0.3
+pin BUS m3 54.9 0 55.1 0.3
 
 # bring SEL and SEL_B down to the bottom edge
 foreach {x end net} [list [mbn_strip 1] 53.5 SEL [mbp_strip 2] 61.5 SEL_B] {
@@ -304,7 +252,7 @@ foreach {x end net} [list [mbn_strip 1] 53.5 SEL [mbp_strip 2] 61.5 SEL_B] {
     hwire m2 $bus_gate_y [expr {$x - 0.15}] [expr {$end + 0.15}]
     via2 $end $bus_gate_y
     vwire m3 $end 0 [expr {$bus_gate_y + 0.15}]
-    port $net m3 [expr {$end - 0.1}] 0 [expr {$end + 0.1}] 0.3
+    pin $net m3 [expr {$end - 0.1}] 0 [expr {$end + 0.1}] 0.3
 }
 
 # tie the substrate ring and the well ring
@@ -328,9 +276,9 @@ via2 $trunk(OUT) [lindex $rz_low 1]
 set nz_x [lindex $rz_high 0]
 via2 $nz_x [lindex $rz_high 1]
 
-# run the OUT trunk down to its port
-vwire m3 $trunk(OUT) 0 70.45 0.4
-port OUT m3 [expr {$trunk(OUT) - 0.1}] 0 [expr {$trunk(OUT) + 0.1}] 0.3
+# run the OUT trunk down to the return under the mirror
+vwire m3 $trunk(OUT) 1.0 70.45 0.4
+pin OUT m3 [expr {$trunk(OUT) - 0.2}] 10.0 [expr {$trunk(OUT) + 0.2}] 11.0
 
 # Unit array
 # 350 PMOS units of 2u/2u in 25 rows of 14 fingers on one VBP gate line.
@@ -377,7 +325,7 @@ for {set row 0} {$row < $rows} {incr row} {
         via2 4.5 [expr {$base + $offset}]
     }
 
-    # take the sources to the VDD rail, through the well tie
+    # take the sources to the VDD spine, through the well tie
     set y [expr {$base + $track_offset(VDD)}]
     hwire m2 $y 1.0 [expr {[array_strip 14] + 0.15}]
     stack24 1.2 $y
@@ -412,7 +360,7 @@ foreach {net units} {TAIL 2 TAIL_SW 68 OUT 8 OUT_SW 272} {
 
 # run the trunks
 set array_top [expr {$array_y + ($rows - 1) * $row_pitch}]
-vwire m3 4.5 [expr {$array_y + 0.2}] 117.15 0.4
+vwire m3 4.5 [expr {$array_y + 0.2}] $cell_height 0.4
 vwire m3 $trunk(TAIL_SW) [expr {$array_y + 1.0}] [expr {$array_top + 2.2}] 0.4
 vwire m3 $trunk(OUT_SW) [expr {$array_y + 1.4}] [expr {$array_top + 2.2}] 0.4
 vwire m3 $trunk(TAIL) [expr {$pair_y + 0.85}] [expr {$array_y + 12 * $row_pitch + 1.4}] 0.4
@@ -437,10 +385,13 @@ foreach net {TAIL_SW TAIL OUT_SW OUT} row {0 1 2 3} {
 }
 hwire m2 $leg_y(TAIL_SW) [expr {$trunk(TAIL_SW) - 0.15}] [expr {[mst_strip 2] + 0.15}]
 hwire m2 $leg_y(TAIL) [expr {$trunk(TAIL) - 0.15}] [expr {[mst_strip 1] + 0.15}]
-hwire m2 $leg_y(OUT_SW) [expr {$trunk(OUT_SW) - 0.15}] [expr {[ms2_strip 8] + 0.15}]
-hwire m2 $leg_y(OUT) [expr {$trunk(OUT) - 0.15}] [expr {[ms2_strip 7] + 0.15}]
-foreach net {TAIL_SW TAIL OUT_SW OUT} {
+hwire m2 $leg_y(OUT_SW) [expr {$trunk(OUT_SW) - 0.2}] [expr {[ms2_strip 8] + 0.2}] 0.7
+hwire m2 $leg_y(OUT) [expr {$trunk(OUT) - 0.2}] [expr {[ms2_strip 7] + 0.2}] 0.7
+foreach net {TAIL_SW TAIL} {
     via2 $trunk($net) $leg_y($net)
+}
+foreach net {OUT_SW OUT} {
+    via2_double $trunk($net) $leg_y($net)
 }
 via1 [mst_strip 0] $leg_y(TAIL_SW)
 via1 [mst_strip 2] $leg_y(TAIL_SW)
@@ -456,12 +407,16 @@ foreach k {1 3 5 7} {
 hwire m1 $switch_y [expr {$array_right - 0.08}] [expr {$mst_x + 0.08}] 0.3
 hwire m1 $switch_y [expr {$mst_x + 2.5}] [expr {$ms2_x + 0.08}] 0.3
 
-# run MODE and MODE_B to the right edge
+# run MODE and MODE_B down to the bottom edge
 set mode_track(MODE_B) 43.6
 set mode_track(MODE) 44.6
+set mode_x(MODE) 65.0
+set mode_x(MODE_B) 66.2
 foreach net {MODE_B MODE} {
-    hwire m2 $mode_track($net) 47.5 $cell_width
-    port $net m2 [expr {$cell_width - 0.3}] [expr {$mode_track($net) - 0.1}] $cell_width [expr {$mode_track($net) + 0.1}]
+    hwire m2 $mode_track($net) 47.5 [expr {$mode_x($net) + 0.15}]
+    via2 $mode_x($net) $mode_track($net)
+    vwire m3 $mode_x($net) 0 [expr {$mode_track($net) + 0.15}]
+    pin $net m3 [expr {$mode_x($net) - 0.1}] 0 [expr {$mode_x($net) + 0.1}] 0.3
 }
 
 # leg switch gates: the net that closes each switch in high-current mode
@@ -504,84 +459,27 @@ set ck_x 8.0
 set ck_y 106.0
 device ck cap_cmim $ck_x $ck_y {w 7.8 l 7.8}
 
-# join the top plate to the VBP trunk, and VBP to the left edge
+# join the top plate to the VBP trunk, which leaves at the top edge
 rect m6 3.5 108.5 9.0 110.5
 via5 4.5 109.5
 via4 4.5 109.5
 via3 4.5 109.5
-via2 4.5 117.0
-hwire m2 117.0 0 4.65
-port VBP m2 0 116.9 0.3 117.1
+pin VBP m3 4.3 [expr {$cell_height - 0.3}] 4.7 $cell_height
 
-# take the bottom plate to the MODE track
-set mode_x 65.0
+# take the bottom plate to the MODE riser
 rect m5 [expr {$ck_x + 8.8}] 106.6 19.0 107.4
 via4 18.6 107.0
 via3 18.6 107.0
 via2 18.6 107.0
-hwire m2 107.0 18.45 [expr {$mode_x + 0.15}]
-via2 $mode_x 107.0
-vwire m3 $mode_x [expr {$mode_track(MODE) - 0.15}] 107.15
-via2 $mode_x $mode_track(MODE)
+hwire m2 107.0 18.45 [expr {$mode_x(MODE) + 0.15}]
+via2 $mode_x(MODE) 107.0
+vwire m3 $mode_x(MODE) [expr {$mode_track(MODE) - 0.15}] 107.15
 
-# write the GDS
-# Magic leaves EXTBlock off rppd, so it is added to the GDS around the
-# resistor's poly, 0.18 um beyond it as the kit's PCell draws it.
-gds write $out_dir/sh_amp.gds
-
-# read an 8-byte GDS real
-proc gds_real {bytes} {
-    binary scan $bytes cu1cu7 head mantissa
-    set value 0.0
-    foreach byte $mantissa {
-        set value [expr {$value * 256.0 + $byte}]
-    }
-    set value [expr {$value / pow(2, 56) * pow(16, ($head & 0x7f) - 64)}]
-    return [expr {$head & 0x80 ? -$value : $value}]
-}
-
-# add a box to a cell of a GDS file, just before the cell's end
-proc gds_add_box {file cell layer datatype x1 y1 x2 y2} {
-    set channel [open $file rb]
-    set data [read $channel]
-    close $channel
-    set offset 0
-    set inside 0
-    set scale 0
-    while {$offset < [string length $data]} {
-        binary scan $data @${offset}Sucu length type
-        if {$length < 4} {
-            error "$file: bad record at byte $offset"
-        }
-        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
-        if {$type == 0x03} {
-            set scale [expr {1e-6 / [gds_real [string range $body 8 15]]}]
-        } elseif {$type == 0x06} {
-            set inside [expr {[string trimright $body "\0"] eq $cell}]
-        } elseif {$type == 0x07 && $inside} {
-            set points {}
-            foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-                lappend points [expr {round($x * $scale)}] [expr {round($y * $scale)}]
-            }
-            set element [binary format Scc 4 8 0]
-            append element [binary format SccS 6 13 2 $layer]
-            append element [binary format SccS 6 14 2 $datatype]
-            append element [binary format SccI* 44 16 3 $points]
-            append element [binary format Scc 4 17 0]
-            set data [string range $data 0 [expr {$offset - 1}]]$element[string range $data $offset end]
-            set channel [open $file wb]
-            puts -nonewline $channel $data
-            close $channel
-            return
-        }
-        incr offset $length
-    }
-    error "$file: no cell $cell"
-}
-
-set resistor_poly [list [expr {$rz_x + 0.56}] [expr {$rz_y + 0.56}] [expr {$rz_x + 1.56}] [expr {$rz_y + 7.42}]]
-lassign $resistor_poly x1 y1 x2 y2
-gds_add_box $out_dir/sh_amp.gds sh_amp 111 0 \
-    [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
-puts "sh_amp: wrote $out_dir/sh_amp.gds, $cell_width x $cell_height um"
+# fix the outline at the full pitch, then write the GDS and the LEF abstract
+box values 0 0 $cell_width $cell_height
+units internal
+property FIXED_BBOX [box values]
+units microns
+write_views sh_amp
+puts "sh_amp: wrote build/layout/sh_amp.gds and build/lef/sh_amp.lef, $cell_width x $cell_height um"
 quit -noprompt
