@@ -12,14 +12,19 @@ box values 0 0 0 0
 set cell_width 70.0
 set cell_height 118.5
 
-# Supplies and current density
+# Current density
 # Wires and cuts that carry the high-mode currents (280 uA to 350 uA) follow
 # SG13G2 Process Specification, section 2.15 Maximum Current Densities:
 # Metal2 to Metal5 carry 0.6 mA up to 0.3 um wide and 2 mA/um above, and a
 # Via1 to Via4 cut 0.4 mA. Every such joint has two cuts, and every such wire
 # is 0.4 um wide or more, or fed from both ends.
 
-# run the rails across the full width, the only m4 that reaches the side edges
+# Abutment at the pitch
+# Only VDD, VSS and INP reach the left and right edges, each at one height, so
+# a neighbour in either orientation joins these lines and nothing else. Every
+# other shape stays at least 0.3 um inside those edges.
+
+# run the rails across the full width
 set vss_rail {2.5 6.5}
 set vdd_rail {115.0 118.0}
 rect m4 0 [lindex $vss_rail 0] $cell_width [lindex $vss_rail 1]
@@ -146,7 +151,7 @@ set pair_rows [list \
          a_contact 4.29 b_contact 7.73 dummy_contact 7.73 \
          track [dict create N1 5.7 ND 6.4 TAIL 7.1]]]
 
-# run INP across the full width below the pair, and above it, and INN between its rows
+# run INP across the cell below the pair and again above it, and INN between its rows
 set inp_low [expr {$pair_y + 0.37}]
 set inp_high [expr {$pair_y + 7.73}]
 set inn_mid [expr {$pair_y + 4.05}]
