@@ -168,22 +168,3 @@ C {lab_pin.sym} 2420 150 0 1 {name=l100 lab=X}
 C {lab_pin.sym} 2380 120 0 0 {name=l101 lab=NH}
 C {lab_pin.sym} 2420 120 0 1 {name=l102 lab=VDD}
 T {14x: takes the whole tail} 2530 110 0 0 0.25 0.25 {}
-T {wire load} 2960 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 -300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000 -330 0 1 {name=l103 lab=X}
-C {lab_pin.sym} 3000 -270 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3100 -300 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3100 -330 0 1 {name=l105 lab=OUT}
-C {lab_pin.sym} 3100 -270 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3200 -300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3200 -330 0 1 {name=l107 lab=TAIL}
-C {lab_pin.sym} 3200 -270 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3300 -300 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3300 -330 0 1 {name=l109 lab=D3}
-C {lab_pin.sym} 3300 -270 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3400 -300 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3400 -330 0 1 {name=l111 lab=NL}
-C {lab_pin.sym} 3400 -270 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3500 -300 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3500 -330 0 1 {name=l113 lab=NH}
-C {lab_pin.sym} 3500 -270 0 1 {name=l114 lab=VSS}

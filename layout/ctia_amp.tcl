@@ -1,0 +1,597 @@
+# CTIA op-amp core
+
+source layout/draw.tcl
+
+# start a fresh cell with stable generated names
+random seed 1
+drc off
+load ctia_amp -force
+box values 0 0 0 0
+
+# size the cell in um from its lower left corner
+set cell_width 70.0
+set cell_height 93.0
+
+# Current density
+# The kit's rule is in "SG13G2 Process Specification", section 2.15 Maximum
+# Current Densities: Metal1 0.36 mA for a wire of 0.16 um to 0.36 um, Metal2
+# to Metal5 0.6 mA for 0.2 um to 0.3 um, 0.3 mA a contact and 0.4 mA a via.
+# The output stage carries 14 uA at tt and about 20 uA at ff_hot, so its
+# wires are drawn 0.3 um wide on Metal2 and Metal3 and every strip of M6 and
+# M7 has its own cut, which leaves more than 20 times margin at 85 C.
+set out_width 0.3
+
+# place a transistor and keep its geometry
+proc fet {name type x y w l nf m} {
+    device $name $type $x $y [list w $w l $l nf $nf m $m conn_gates 0 topc 1 botc 1 \
+        guard 1 viasrc 0 viadrn 0 viagate 0]
+    set ::fet($name) [dict create x $x y $y w $w l $l nf $nf m $m \
+        pitch [expr {$l + 0.38}] row [expr {$w + 0.92}]]
+}
+proc fget {name key} { return [dict get $::fet($name) $key] }
+
+# strip k and gate f centers along x
+proc sx {name k} { return [expr {[fget $name x] + 0.51 + [fget $name pitch] * $k}] }
+proc gx {name f} { return [expr {[fget $name x] + 0.70 + [fget $name l] / 2.0 + [fget $name pitch] * $f}] }
+
+# gate contact centers of row r, below and above the channel
+proc gy {name r side} {
+    set base [expr {[fget $name y] + $r * [fget $name row]}]
+    if {$side eq "low"} {
+        return [expr {$base + 0.37}]
+    }
+    return [expr {$base + [fget $name w] + 0.81}]
+}
+
+# ends of the source and drain strips of row r
+proc strip_low {name r} { return [expr {[fget $name y] + $r * [fget $name row] + 0.66}] }
+proc strip_high {name r} { return [expr {[fget $name y] + $r * [fget $name row] + [fget $name w] + 0.52}] }
+
+# guard ring center lines
+proc ring {name} {
+    set x [fget $name x]
+    set y [fget $name y]
+    return [list $x $y [expr {$x + [fget $name nf] * [fget $name pitch] + 1.02}] \
+        [expr {$y + [fget $name m] * [fget $name row] + 0.26}]]
+}
+
+# half height of a gate contact pad, widened for the metal area rule
+proc pad_half {name} { return [expr {[fget $name l] < 1 ? 0.10 : 0.08}] }
+
+# join the gate contacts of fingers f1 to f2 with Metal1, out to x_end if given
+proc gate_bar {name r side f1 f2 {x_end {}}} {
+    set half_l [expr {[fget $name l] / 2.0 - 0.02}]
+    set half_h [pad_half $name]
+    set y [gy $name $r $side]
+    set x1 [expr {[gx $name $f1] - $half_l}]
+    set x2 [expr {[gx $name $f2] + $half_l}]
+    if {$x_end ne ""} {
+        set x1 [expr {min($x1, $x_end - 0.13)}]
+        set x2 [expr {max($x2, $x_end + 0.13)}]
+    }
+    rect m1 $x1 [expr {$y - $half_h}] $x2 [expr {$y + $half_h}]
+}
+
+# widen every gate contact of a short device for the Metal1 area rule
+proc gate_pads {name} {
+    if {[fget $name l] >= 1} {
+        return
+    }
+    for {set r 0} {$r < [fget $name m]} {incr r} {
+        for {set f 0} {$f < [fget $name nf]} {incr f} {
+            foreach side {low high} {
+                pad m1 [gx $name $f] [gy $name $r $side] 0.46 0.20
+            }
+        }
+    }
+}
+
+# join strip k of row r to the gate contact row beside its end
+proc jog {name r k side} {
+    set x [sx $name $k]
+    set half_h [pad_half $name]
+    if {$side eq "low"} {
+        rect m1 [expr {$x - 0.13}] [expr {[gy $name $r low] - $half_h}] [expr {$x + 0.13}] [expr {[strip_low $name $r] + 0.05}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {[strip_high $name $r] - 0.05}] [expr {$x + 0.13}] [expr {[gy $name $r high] + $half_h}]
+    }
+}
+
+# tie an end dummy's gate to its outer strip
+proc tie_dummy {name r side f k} {
+    gate_bar $name $r $side $f $f [sx $name $k]
+    jog $name $r $k $side
+}
+
+# drop a via1 on each listed strip at height y
+proc taps {name ks y} {
+    foreach k $ks {
+        via1 [sx $name $k] $y
+    }
+}
+
+# drop cuts from Metal1 up to Metal3 with pads for the area rule
+proc stack13 {x y {m1 v}} {
+    via1 $x $y $m1
+    pad m2 $x $y 0.40 0.40
+    pad m3 $x $y 0.40 0.40
+    pad via2 $x $y 0.20 0.20
+}
+
+# drop cuts from Metal2 up to Metal3, and from Metal3 to Metal4
+proc up23 {x y} {
+    pad m2 $x $y 0.40 0.40
+    pad m3 $x $y 0.40 0.40
+    pad via2 $x $y 0.20 0.20
+}
+
+# Rails
+# VSS and VDD cross both edges on Metal4, with Metal1 rails inside the edges
+# for the guard rings.
+puts "ctia_amp: rails"
+set vss_y 1.4
+set vdd_y 91.5
+foreach {net y} [list VSS $vss_y VDD $vdd_y] {
+    hwire m4 $y 0 $cell_width 2.0
+    hwire m1 $y 0.5 [expr {$cell_width - 0.5}] 1.6
+    foreach x {6.0 35.0 52.0 69.0} {
+        via1 $x $y h
+        pad m2 $x $y 0.40 0.40
+        via3 $x $y
+        pad via2 $x $y 0.20 0.20
+    }
+    pin $net m4 0 [expr {$y - 1.0}] 0.4 [expr {$y + 1.0}]
+}
+
+# clamp levels and the reset level cross both edges on Metal4
+set line_y(INP) 40.0
+set line_y(VCLAMP_LO) 45.0
+set line_y(VCLAMP_HI) 15.5
+foreach net {INP VCLAMP_LO VCLAMP_HI} {
+    hwire m4 $line_y($net) 0 $cell_width 0.4
+    pin $net m4 0 [expr {$line_y($net) - 0.2}] 0.4 [expr {$line_y($net) + 0.2}]
+}
+
+# Mirror
+# M3 and M4 as a 2 x 2 common-centroid quad of 3u/21u fingers. Each row
+# shares its VSS strip between one M3 and one M4 finger, and the rows are
+# crossed, so both halves have the same centroid.
+puts "ctia_amp: mirror"
+fet quad sg13_hv_nmos 1.5 3.5 3 21 2 2
+
+# join every gate to the D3 strips between the rows
+set bar_low [expr {[gy quad 0 high] - 0.08}]
+set bar_high [expr {[gy quad 1 low] + 0.08}]
+rect m1 [expr {[sx quad 0] - 0.13}] $bar_low [expr {[sx quad 2] + 0.13}] $bar_high
+jog quad 0 0 high
+jog quad 1 2 low
+
+# take VSS from the middle strips down to the rail
+stack13 [sx quad 1] 4.6
+stack13 [sx quad 1] 10.6
+vwire m3 [sx quad 1] $vss_y 10.8 0.4
+via3 [sx quad 1] $vss_y
+
+# take X out to its trunk on the right, D3 from the gate bar
+set trunk(D3) 45.7
+set trunk(X) 46.3
+via1 [sx quad 2] 5.5
+via1 [sx quad 0] 9.5
+hwire m2 5.5 [expr {[sx quad 2] - 0.15}] [expr {$trunk(X) + 0.15}]
+hwire m2 9.5 [expr {[sx quad 0] - 0.15}] [expr {$trunk(X) + 0.15}]
+via2 $trunk(X) 5.5
+via2 $trunk(X) 9.5
+via1 44.0 7.55 h
+hwire m2 7.55 43.85 [expr {$trunk(D3) + 0.15}]
+via2 $trunk(D3) 7.55
+
+# Output driver
+# M6 as eight 10u/2u fingers with a dummy at each end, drains on OUT.
+puts "ctia_amp: output driver"
+fet m6 sg13_hv_nmos 1.5 13.0 10 2 10 1
+gate_bar m6 0 high 1 8
+tie_dummy m6 0 low 0 0
+tie_dummy m6 0 low 9 10
+taps m6 {0 1 3 5 7 9 10} 14.5
+hwire m2 14.5 1.35 [expr {[sx m6 10] + 0.15}]
+via1 1.5 14.5
+set trunk(OUT) 27.3
+taps m6 {2 4 6 8} 22.5
+hwire m2 22.5 [expr {[sx m6 2] - 0.15}] [expr {$trunk(OUT) + 0.2}] $out_width
+up23 $trunk(OUT) 22.5
+via1 20.0 [gy m6 0 high] h
+hwire m2 [gy m6 0 high] 19.85 [expr {$trunk(X) + 0.15}]
+via2 $trunk(X) [gy m6 0 high]
+
+# Low limiter pull-down
+# The diode MDL, then MOL (14 fingers), in one row of 1u/0.5u fingers on NL.
+puts "ctia_amp: low limiter"
+fet ns sg13_hv_nmos 47.5 3.5 1 0.5 15 1
+gate_pads ns
+gate_bar ns 0 high 0 14 [sx ns 0]
+jog ns 0 0 high
+lassign [ring ns] - - ns_right
+taps ns {1 3 5 7 9 11 13 15} 4.35
+hwire m2 4.35 [expr {[sx ns 1] - 0.15}] [expr {$ns_right + 0.15}]
+via1 $ns_right 4.35
+taps ns {2 4 6 8 10 12 14} 4.85
+hwire m2 4.85 [expr {$trunk(X) - 0.15}] [expr {[sx ns 14] + 0.15}]
+via2 $trunk(X) 4.85
+
+# MTH, MNB, MDBL and MRL in two rows of 1u/2u fingers
+# Row 0 holds a dummy, MTH x4 and MNB, row 1 a dummy, MDBL x2, two dummies
+# and MRL. Every dummy sits between VSS strips.
+fet nl2 sg13_hv_nmos 47.5 7.5 1 2 6 2
+gate_bar nl2 0 high 1 5 [sx nl2 6]
+jog nl2 0 6 high
+gate_bar nl2 1 low 1 2
+jog nl2 1 2 low
+tie_dummy nl2 0 low 0 0
+tie_dummy nl2 1 low 0 0
+gate_bar nl2 1 low 3 4
+jog nl2 1 4 low
+taps nl2 {0 1 3 5} 8.35
+hwire m2 8.35 47.35 [expr {[sx nl2 5] + 0.15}]
+via1 47.5 8.35
+taps nl2 {0 1 3 4 5} 10.3
+hwire m2 10.3 47.35 [expr {[sx nl2 5] + 0.15}]
+via1 47.5 10.3
+
+# TH joins MTH, MAH and MBH on its own riser
+set riser(TH) 63.7
+taps nl2 {2 4} 8.8
+hwire m2 8.8 [expr {[sx nl2 2] - 0.15}] [expr {$riser(TH) + 0.15}]
+via2 $riser(TH) 8.8
+
+# NL joins MAL, MRL and the gates of MOL and MDL
+set riser(NL) 62.9
+via1 [sx nl2 6] 10.75
+hwire m2 10.75 [expr {[sx nl2 6] - 0.15}] [expr {$riser(NL) + 0.15}]
+via2 $riser(NL) 10.75
+via1 60.5 [gy ns 0 high] h
+hwire m2 [gy ns 0 high] 60.35 [expr {$riser(NL) + 0.15}]
+via2 $riser(NL) [gy ns 0 high]
+
+# NB from the gate bar of row 0, DBL from that of row 1
+set riser(NB) 57.0
+set riser(DBL) 54.5
+via1 $riser(NB) [gy nl2 0 high] h
+up23 $riser(NB) [gy nl2 0 high]
+via1 $riser(DBL) [gy nl2 1 low] h
+up23 $riser(DBL) [gy nl2 1 low]
+via1 [gx nl2 5] [gy nl2 1 high] h
+hwire m2 [gy nl2 1 high] [expr {$riser(DBL) - 0.15}] [expr {[gx nl2 5] + 0.15}]
+via2 $riser(DBL) [gy nl2 1 high]
+
+# High limiter pair
+# MAH (two 4u/1u fingers on NH) and MBH (3.8u/1u) share TH.
+puts "ctia_amp: high limiter"
+fet mah sg13_hv_nmos 64.6 3.5 4 1 2 1
+fet mbh sg13_hv_nmos 64.6 9.5 3.8 1 1 1
+gate_bar mah 0 high 0 1
+via1 [sx mah 1] 6.0
+hwire m2 6.0 [expr {$riser(TH) - 0.15}] [expr {[sx mah 1] + 0.15}]
+via2 $riser(TH) 6.0
+via1 [sx mbh 0] 11.5
+hwire m2 11.5 [expr {$riser(TH) - 0.15}] [expr {[sx mbh 0] + 0.15}]
+via2 $riser(TH) 11.5
+vwire m3 $riser(TH) 5.85 11.65
+
+# NH from both MAH drains up its riser at the right
+set riser(NH) 68.5
+taps mah {0 2} 5.0
+hwire m2 5.0 [expr {[sx mah 0] - 0.15}] [expr {$riser(NH) + 0.15}]
+via2 $riser(NH) 5.0
+
+# OUT to the MAH gates
+set riser(OUT_HI) 64.2
+via1 65.5 [gy mah 0 high] h
+hwire m2 [gy mah 0 high] [expr {$riser(OUT_HI) - 0.15}] 65.65
+via2 $riser(OUT_HI) [gy mah 0 high]
+
+# VCLAMP_HI to the MBH gate, DBH from its drain
+via1 [gx mbh 0] [gy mbh 0 high] h
+up23 [gx mbh 0] [gy mbh 0 high]
+vwire m3 [gx mbh 0] [gy mbh 0 high] $line_y(VCLAMP_HI)
+via3 [gx mbh 0] $line_y(VCLAMP_HI)
+set riser(DBH) [sx mbh 1]
+stack13 $riser(DBH) 12.8
+
+# tie the NMOS guard rings to each other and to the VSS rail
+foreach x {3.0 30.0 48.0 66.0} {
+    vwire m1 $x [expr {$vss_y + 0.7}] 3.55 0.3
+}
+vwire m1 10.0 11.5 13.1 0.3
+vwire m1 48.0 5.6 7.6 0.3
+vwire m1 64.8 8.6 9.6 0.3
+
+# High limiter pull-up
+# The diode MDH, then MOH (14 fingers), in one row of 1u/0.5u fingers on NH,
+# in a well on VDD.
+puts "ctia_amp: high limiter pull-up"
+fet moh sg13_hv_pmos 29.0 15.0 1 0.5 15 1
+gate_pads moh
+gate_bar moh 0 high 0 14 [sx moh 0]
+jog moh 0 0 high
+lassign [ring moh] - - moh_right
+taps moh {1 3 5 7 9 11 13 15} 15.85
+hwire m2 15.85 [expr {[sx moh 1] - 0.15}] [expr {$moh_right + 0.15}]
+via1 $moh_right 15.85
+taps moh {2 4 6 8 10 12 14} 16.35
+hwire m2 16.35 [expr {[sx moh 2] - 0.15}] [expr {$trunk(X) + 0.15}]
+via2 $trunk(X) 16.35
+via1 42.0 [gy moh 0 high] h
+hwire m2 [gy moh 0 high] 41.85 [expr {$riser(NH) + 0.15}]
+via2 $riser(NH) [gy moh 0 high]
+
+# Input pair
+# 20 fingers of 25u/2u each for M1 (A) and M2 (B) in two rows, pairs of
+# fingers around each drain in ABBAABBAAB over BAABBAABBA, with a dummy at
+# each end of both rows. Each row has its own ring, because the P+ diffusion
+# of one double-height array would lie more than 20 um from a well tie
+# (LU.a). The wells of both rows merge into one on VDD.
+puts "ctia_amp: input pair"
+fet pair0 sg13_hv_pmos 2.0 27.5 25 2 22 1
+fet pair1 sg13_hv_pmos 2.0 54.28 25 2 22 1
+set rows {
+    {A B B A A B B A A B}
+    {B A A B B A A B B A}
+}
+set pair_track(0) [dict create TAIL 29.0 X 29.6 D3 30.2]
+set pair_track(1) [dict create TAIL 78.8 X 78.2 D3 77.6]
+set trunk(TAIL) 10.0
+set trunk(INP) 0.9
+set inn_low [expr {[gy pair0 0 high] - 0.1}]
+set inn_high [expr {[gy pair1 0 low] + 0.1}]
+
+for {set r 0} {$r < 2} {incr r} {
+    set name pair$r
+    set tracks $pair_track($r)
+    set drains [dict create X {} D3 {}]
+    set inp_gates {}
+    set inn_gates {}
+    foreach device [lindex $rows $r] j {0 1 2 3 4 5 6 7 8 9} {
+        set k [expr {2 * $j + 2}]
+        set fingers [list [expr {2 * $j + 1}] [expr {2 * $j + 2}]]
+        if {$device eq "A"} {
+            dict lappend drains X $k
+            lappend inp_gates {*}$fingers
+        } else {
+            dict lappend drains D3 $k
+            lappend inn_gates {*}$fingers
+        }
+    }
+
+    # contact the sources, the outer dummy strips and the drains
+    set sources {0 22}
+    for {set k 1} {$k < 22} {incr k 2} {
+        lappend sources $k
+    }
+    set y [dict get $tracks TAIL]
+    taps $name $sources $y
+    hwire m2 $y [expr {[sx $name 0] - 0.15}] [expr {[sx $name 22] + 0.15}]
+    via2 $trunk(TAIL) $y
+    dict for {net ks} $drains {
+        set y [dict get $tracks $net]
+        taps $name $ks $y
+        set x1 [expr {min([sx $name [lindex $ks 0]], $trunk($net)) - 0.15}]
+        set x2 [expr {max([sx $name [lindex $ks end]], $trunk($net)) + 0.15}]
+        hwire m2 $y $x1 $x2
+        via2 $trunk($net) $y
+    }
+
+    # INP takes the outer gate contacts, INN the inner ones
+    set inp_side [expr {$r == 0 ? "low" : "high"}]
+    set inn_side [expr {$r == 0 ? "high" : "low"}]
+    foreach f $inp_gates {
+        via1 [gx $name $f] [gy $name 0 $inp_side] h
+    }
+    foreach f $inn_gates {
+        via1 [gx $name $f] [gy $name 0 $inn_side] h
+    }
+    set y [gy $name 0 $inp_side]
+    hwire m2 $y [expr {$trunk(INP) - 0.15}] [expr {[gx $name [lindex [lsort -integer $inp_gates] end]] + 0.15}]
+    via2 $trunk(INP) $y
+
+    # tie the end dummies to the outer strips
+    tie_dummy $name 0 $inp_side 0 0
+    tie_dummy $name 0 $inp_side 21 22
+}
+rect m2 [expr {[gx pair0 1] - 0.15}] $inn_low [expr {[gx pair0 20] + 0.15}] $inn_high
+vwire m3 $trunk(INP) [expr {[gy pair0 0 low] - 0.15}] [expr {[gy pair1 0 high] + 0.15}]
+via3 $trunk(INP) $line_y(INP)
+
+# join the rings of both rows
+foreach x {3.0 20.0 40.0} {
+    vwire m1 $x 53.6 54.36 0.3
+}
+
+# bring INN out on Metal3 for the level above
+set inn_x 51.0
+via2 $inn_x [expr {($inn_low + $inn_high) / 2.0}]
+vwire m3 $inn_x $inn_low 56.0 0.4
+pin INN m3 [expr {$inn_x - 0.2}] 55.2 [expr {$inn_x + 0.2}] 56.0
+
+# run the X and D3 trunks from the mirror to the pair
+vwire m3 $trunk(X) 4.7 [expr {[dict get $pair_track(1) X] + 0.15}]
+vwire m3 $trunk(D3) 7.4 [expr {[dict get $pair_track(1) D3] + 0.15}]
+
+# Low limiter pair
+# MAL (two 8u/1u fingers on NL) and MBL (8.5u/1u) in wells tied to TL.
+puts "ctia_amp: low limiter pair"
+fet mal sg13_hv_pmos 58.8 28.0 8 1 2 1
+fet mbl sg13_hv_pmos 58.8 39.5 8.5 1 1 1
+set riser(TL) 58.2
+set riser(OUT_LO) 60.0
+
+# MAL: gates on OUT, drains on NL, source and ring on TL
+gate_bar mal 0 low 0 1
+via1 $riser(OUT_LO) [gy mal 0 low] h
+up23 $riser(OUT_LO) [gy mal 0 low]
+taps mal {0 2} 35.5
+hwire m2 35.5 [expr {[sx mal 0] - 0.15}] [expr {$riser(NL) + 0.15}]
+via2 $riser(NL) 35.5
+vwire m3 $riser(NL) [expr {[gy ns 0 high] - 0.15}] 35.65
+via1 [sx mal 1] 30.0
+via1 58.8 30.0
+hwire m2 30.0 [expr {$riser(TL) - 0.15}] [expr {[sx mal 1] + 0.15}]
+via2 $riser(TL) 30.0
+
+# MBL: gate on VCLAMP_LO, drain on DBL, source and ring on TL
+via1 [gx mbl 0] [gy mbl 0 low] h
+up23 [gx mbl 0] [gy mbl 0 low]
+vwire m3 [gx mbl 0] [gy mbl 0 low] $line_y(VCLAMP_LO)
+via3 [gx mbl 0] $line_y(VCLAMP_LO)
+via1 [sx mbl 0] 41.0
+via1 58.8 41.0
+hwire m2 41.0 [expr {$riser(TL) - 0.15}] [expr {[sx mbl 0] + 0.15}]
+via2 $riser(TL) 41.0
+via1 [sx mbl 1] 47.0
+hwire m2 47.0 [expr {$riser(DBL) - 0.15}] [expr {[sx mbl 1] + 0.15}]
+via2 $riser(DBL) 47.0
+vwire m3 $riser(DBL) [expr {[gy nl2 1 low] - 0.15}] 47.15
+
+# OUT to the MAL gates and the MAH gates along Metal4
+set out_y 20.0
+hwire m4 $out_y $trunk(OUT) $riser(OUT_HI) $out_width
+via3 $trunk(OUT) $out_y
+via3 $riser(OUT_LO) $out_y
+via3 $riser(OUT_HI) $out_y
+vwire m3 $riser(OUT_LO) $out_y [gy mal 0 low]
+vwire m3 $riser(OUT_HI) [gy mah 0 high] $out_y
+
+# Nulling resistor
+puts "ctia_amp: nulling resistor"
+device rz rppd 66.5 27.0 {w 0.5 l 28 bar 0}
+set rz_x 67.31
+set rz_low 27.75
+set rz_high 56.23
+
+# X reaches the low end along Metal4
+set x_y 26.0
+via3 $trunk(X) $x_y
+hwire m4 $x_y $trunk(X) $rz_x
+via3 $rz_x $x_y
+vwire m3 $rz_x $x_y $rz_low
+up23 $rz_x $rz_low
+
+# tie the resistor's ring to the VSS rings below
+vwire m1 66.7 14.4 27.1 0.3
+
+# PMOS unit rows
+# 2u/2u fingers on VBP and DBH. Row 0 holds MT x8 and M7 x8. Row 1 holds MRH,
+# MDBH x2, MTL x2, M7 x6, three dummies between VDD strips, and MBN1 and
+# MBN2 in series on NBM.
+puts "ctia_amp: PMOS units"
+fet pu sg13_hv_pmos 2.0 82.0 2 2 16 2
+gate_bar pu 0 low 0 15
+gate_bar pu 1 low 0 2
+jog pu 1 2 low
+gate_bar pu 1 low 11 13
+jog pu 1 12 low
+gate_bar pu 1 high 3 10
+gate_bar pu 1 high 14 15
+
+# row 0 strips
+taps pu {0 2 4 6 8 10 12 14 16} 83.0
+hwire m2 83.0 1.85 [expr {[sx pu 16] + 0.15}]
+via1 2.0 83.0
+taps pu {1 3 5 7} 83.5
+hwire m2 83.5 [expr {[sx pu 1] - 0.15}] [expr {[sx pu 7] + 0.15}]
+via2 $trunk(TAIL) 83.5
+taps pu {9 11 13 15} 84.0
+hwire m2 84.0 [expr {[sx pu 9] - 0.15}] [expr {[sx pu 15] + 0.15}] $out_width
+up23 $trunk(OUT) 84.0
+
+# row 1 strips
+lassign [ring pu] - - pu_right
+taps pu {1 3 5 7 9 11 12 13 14} 85.9
+hwire m2 85.9 [expr {[sx pu 1] - 0.15}] [expr {$pu_right + 0.15}]
+via1 $pu_right 85.9
+taps pu {6 8 10} 86.45
+hwire m2 86.45 [expr {[sx pu 6] - 0.15}] [expr {$trunk(OUT) + 0.15}] $out_width
+up23 $trunk(OUT) 86.45
+vwire m3 $trunk(OUT) $out_y 86.6 $out_width
+vwire m3 $trunk(TAIL) [expr {[dict get $pair_track(0) TAIL] - 0.15}] 83.65
+
+# VBP joins the gate bars of both rows
+set trunk(VBP) 24.0
+set vbp_high [gy pu 1 high]
+via1 $trunk(VBP) [gy pu 0 low] h
+up23 $trunk(VBP) [gy pu 0 low]
+via1 $trunk(VBP) $vbp_high h
+up23 $trunk(VBP) $vbp_high
+via1 [gx pu 14] $vbp_high h
+hwire m2 $vbp_high $trunk(VBP) [expr {[gx pu 14] + 0.15}]
+vwire m3 $trunk(VBP) [expr {[gy pu 0 low] - 0.15}] [expr {$vbp_high + 0.15}]
+
+# NH, DBH, TL and NB leave row 1 on Metal3, cross on Metal4 and drop at the right
+set stack_y 87.15
+foreach {net k y} {NH 0 64.0 DBH 2 62.0 TL 4 66.0 NB 16 60.0} {
+    set x [sx pu $k]
+    stack13 $x $stack_y
+    vwire m3 $x $y $stack_y
+    via3 $x $y
+    hwire m4 $y $x $riser($net)
+    via3 $riser($net) $y
+}
+vwire m3 $riser(TL) 29.85 66.0
+vwire m3 $riser(NB) [expr {[gy nl2 0 high] - 0.15}] 60.0
+vwire m3 $riser(DBH) 12.8 62.0
+vwire m3 $riser(NH) 4.85 64.0
+
+# tie the PMOS rings to each other and to the VDD rail
+foreach x {3.0 20.0 40.0} {
+    vwire m1 $x 80.4 82.1 0.3
+}
+foreach x {3.0 20.0 38.0} {
+    vwire m1 $x 88.0 [expr {$vdd_y - 0.7}] 0.3
+}
+foreach x {32.0 42.0} {
+    vwire m1 $x 17.1 27.55 0.3
+}
+
+# Miller capacitor
+# Cc lies over the pair and the output driver: top plate CZ, bottom plate
+# OUT. The kit's generator stops at 30 um, so its limits are raised to draw
+# the 51.6 um square as one device. Both plates leave the MIM before they drop.
+puts "ctia_amp: Miller capacitor"
+device cc cap_cmim 1.0 1.0 {w 51.6 l 51.6 wmax 60 lmax 60}
+
+# bottom plate to the OUT line
+rect m5 53.6 19.6 56.0 20.4
+via4 55.5 $out_y
+
+# top plate to the high end of Rz
+rect m6 52.0 49.0 68.2 51.0
+rect m6 66.4 49.0 68.2 57.1
+via5 $rz_x $rz_high
+via4 $rz_x $rz_high
+via3 $rz_x $rz_high
+up23 $rz_x $rz_high
+
+# VBP decoupling
+# CB lies over the PMOS units: top plate VDD, bottom plate VBP.
+puts "ctia_amp: VBP decoupling"
+device cb cap_cmim 1.0 55.0 {w 36.45 l 36.45 wmax 60 lmax 60}
+rect m6 37.0 90.4 41.8 92.6
+via5 41.0 $vdd_y
+via4 41.0 $vdd_y
+rect m5 38.5 83.6 40.4 84.4
+via4 40.0 84.0
+hwire m4 84.0 $trunk(VBP) 40.2 0.4
+via3 $trunk(VBP) 84.0
+pin VBP m4 30.0 83.8 31.0 84.2
+
+# label OUT on its trunk
+pin OUT m3 [expr {$trunk(OUT) - 0.2}] 50.0 [expr {$trunk(OUT) + 0.2}] 51.0
+
+# fix the outline at the full pitch
+box values 0 0 $cell_width $cell_height
+units internal
+property FIXED_BBOX [box values]
+units microns
+
+write_views ctia_amp
+puts "ctia_amp: wrote build/layout/ctia_amp.gds, $cell_width x $cell_height um"
+quit -noprompt
