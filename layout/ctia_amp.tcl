@@ -324,6 +324,19 @@ via1 42.0 [gy moh 0 high] h
 hwire m2 [gy moh 0 high] 41.85 [expr {$riser(NH) + 0.15}]
 via2 $riser(NH) [gy moh 0 high]
 
+# MRH and the diode MDBH beside the pull-up row, which keeps NH and DBH short
+# From the left: MRH, then MDBH x2 around the DBH strip.
+fet mrh sg13_hv_pmos 47.2 14.5 2 2 3 1
+gate_bar mrh 0 low 0 2
+jog mrh 0 2 low
+taps mrh {1 3} 15.5
+hwire m2 15.5 47.05 [expr {[sx mrh 3] + 0.15}]
+via1 47.2 15.5
+via1 [sx mrh 0] [gy moh 0 high]
+via1 [sx mrh 2] 16.2
+hwire m2 16.2 [expr {[sx mrh 2] - 0.15}] [expr {$riser(DBH) + 0.15}]
+via2 $riser(DBH) 16.2
+
 # Input pair
 # 20 fingers of 25u/2u each for M1 (A) and M2 (B) in two rows, pairs of
 # fingers around each drain in ABBAABBAAB over BAABBAABBA, with a dummy at
@@ -479,9 +492,9 @@ up23 $rz_x $rz_low
 vwire m1 66.7 14.4 27.1 0.3
 
 # PMOS unit rows
-# 2u/2u fingers on VBP and DBH. Row 0 holds MT x8 and M7 x8. Row 1 holds MRH,
-# MDBH x2, MTL x2, M7 x6, three dummies between VDD strips, and MBN1 and
-# MBN2 in series on NBM.
+# 2u/2u fingers on VBP. Row 0 holds MT x8 and M7 x8. Row 1 holds three
+# dummies, MTL x2, M7 x6, three more dummies, and MBN1 and MBN2 in series on
+# NBM. Every dummy sits between VDD strips.
 puts "ctia_amp: PMOS units"
 fet pu sg13_hv_pmos 2.0 82.0 2 2 16 2
 gate_bar pu 0 low 0 15
@@ -505,8 +518,8 @@ up23 $trunk(OUT) 84.0
 
 # row 1 strips
 lassign [ring pu] - - pu_right
-taps pu {1 3 5 7 9 11 12 13 14} 85.9
-hwire m2 85.9 [expr {[sx pu 1] - 0.15}] [expr {$pu_right + 0.15}]
+taps pu {0 1 2 3 5 7 9 11 12 13 14} 85.9
+hwire m2 85.9 [expr {[sx pu 0] - 0.15}] [expr {$pu_right + 0.15}]
 via1 $pu_right 85.9
 taps pu {6 8 10} 86.45
 hwire m2 86.45 [expr {[sx pu 6] - 0.15}] [expr {$trunk(OUT) + 0.15}] $out_width
@@ -525,9 +538,9 @@ via1 [gx pu 14] $vbp_high h
 hwire m2 $vbp_high $trunk(VBP) [expr {[gx pu 14] + 0.15}]
 vwire m3 $trunk(VBP) [expr {[gy pu 0 low] - 0.15}] [expr {$vbp_high + 0.15}]
 
-# NH, DBH, TL and NB leave row 1 on Metal3, cross on Metal4 and drop at the right
+# TL and NB leave row 1 on Metal3, cross on Metal4 and drop at the right
 set stack_y 87.15
-foreach {net k y} {NH 0 64.0 DBH 2 62.0 TL 4 66.0 NB 16 60.0} {
+foreach {net k y} {TL 4 66.0 NB 16 60.0} {
     set x [sx pu $k]
     stack13 $x $stack_y
     vwire m3 $x $y $stack_y
@@ -537,8 +550,8 @@ foreach {net k y} {NH 0 64.0 DBH 2 62.0 TL 4 66.0 NB 16 60.0} {
 }
 vwire m3 $riser(TL) 29.85 66.0
 vwire m3 $riser(NB) [expr {[gy nl2 0 high] - 0.15}] 60.0
-vwire m3 $riser(DBH) 12.8 62.0
-vwire m3 $riser(NH) 4.85 64.0
+vwire m3 $riser(DBH) 12.8 16.35
+vwire m3 $riser(NH) 4.85 [expr {[gy moh 0 high] + 0.15}]
 
 # tie the PMOS rings to each other and to the VDD rail
 foreach x {3.0 20.0 40.0} {
@@ -550,6 +563,7 @@ foreach x {3.0 20.0 38.0} {
 foreach x {32.0 42.0} {
     vwire m1 $x 17.1 27.55 0.3
 }
+vwire m1 50.0 17.6 27.55 0.3
 
 # Miller capacitor
 # Cc lies over the pair and the output driver: top plate CZ, bottom plate

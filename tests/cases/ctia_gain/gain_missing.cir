@@ -1,0 +1,2 @@
+ctia_gain case, no amplifier on the output
+.include loop.inc
