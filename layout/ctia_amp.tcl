@@ -118,7 +118,7 @@ proc stack13 {x y {m1 v}} {
     pad via2 $x $y 0.20 0.20
 }
 
-# drop cuts from Metal2 up to Metal3, and from Metal3 to Metal4
+# drop a cut from Metal2 to Metal3 with pads for the area rule
 proc up23 {x y} {
     pad m2 $x $y 0.40 0.40
     pad m3 $x $y 0.40 0.40

@@ -6,6 +6,11 @@
 # than the schematic. Fingers with the same model, nets and size become one
 # instance with m, carrying the mean of their junction areas and perimeters,
 # so the totals stay exactly Magic's. Every other line is kept as it is.
+#
+# A merged instance that stands for exactly one transistor of the schematic
+# takes that transistor's name, so benches can pick out its noise (the CTIA
+# input pair, for one). The schematic is the third argument, or else
+# build/netlist/CELL.spice beside the extracted netlist's folder.
 
 proc fail {message} {
     puts stderr "merge_fingers: error: $message"
@@ -24,10 +29,10 @@ proc value {text} {
     return [expr {$number * [dict get $scales [string tolower $scale]]}]
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: merge_fingers.tcl MAGIC_NETLIST MERGED_NETLIST"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    fail "usage: merge_fingers.tcl MAGIC_NETLIST MERGED_NETLIST ?SCHEMATIC?"
 }
-lassign $argv source target
+lassign $argv source target schematic
 if {[catch {open $source} handle]} {
     fail "cannot read $source"
 }
@@ -35,6 +40,14 @@ set lines [split [read $handle] "\n"]
 close $handle
 if {![string match "* extracted by Magic*" [lindex $lines 0]]} {
     fail "$source is not a netlist that Magic extracted"
+}
+
+# find the schematic of the cell
+if {$schematic eq "" && [regexp -nocase {^\.subckt\s+(\S+)} [lsearch -inline -regexp -nocase $lines {^\.subckt}] -> cell]} {
+    set beside [file join [file dirname [file dirname $source]] netlist $cell.spice]
+    if {[file exists $beside]} {
+        set schematic $beside
+    }
 }
 
 # group the transistors; the first of each group keeps its place
@@ -99,6 +112,63 @@ foreach line $lines {
 }
 if {$transistors == 0 || $ends != 1} {
     fail "$source holds $transistors transistors and $ends subcircuit ends"
+}
+
+# key a transistor by model, gate, body, both ends, length and total width
+proc device_key {model drain gate source body length width} {
+    set ends [lsort [list [string tolower $drain] [string tolower $source]]]
+    return [list $model [string tolower $gate] [string tolower $body] $ends \
+        [format %.4g $length] [format %.4g $width]]
+}
+
+# name each merged instance after the one schematic transistor it stands for
+if {$schematic ne ""} {
+    if {[catch {open $schematic} handle]} {
+        fail "cannot read $schematic"
+    }
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set owners [dict create]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* $line] || ![regexp -nocase {^sg13_(hv|lv)_[np]mos$} [lindex $words 5]]} {
+            continue
+        }
+        lassign $words name drain gate source body model
+        set parameters [dict create m 1]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^([wlmWLM])=(\S+)$} $word -> key text]} {
+                dict set parameters [string tolower $key] [value $text]
+            }
+        }
+        if {![dict exists $parameters w] || ![dict exists $parameters l]} {
+            fail "$schematic: $name has no w or l"
+        }
+        set key [device_key $model $drain $gate $source $body [dict get $parameters l] \
+            [expr {[dict get $parameters w] * [dict get $parameters m]}]]
+        dict lappend owners $key $name
+    }
+    set taken [dict create]
+    dict for {key group} $groups {
+        dict set taken [string tolower [dict get $group name]] 1
+    }
+    set renamed 0
+    dict for {key group} $groups {
+        lassign $key model drain gate source body width length
+        set owner_key [device_key $model $drain $gate $source $body $length \
+            [expr {$width * [dict get $group count]}]]
+        if {![dict exists $owners $owner_key] || [llength [dict get $owners $owner_key]] != 1} {
+            continue
+        }
+        set name [dict get $owners $owner_key]
+        if {[dict exists $taken [string tolower $name]]} {
+            continue
+        }
+        dict set taken [string tolower $name] 1
+        dict set groups $key name $name
+        incr renamed
+    }
+    puts "merge_fingers: $renamed instances named from $schematic"
 }
 
 # write the netlist
