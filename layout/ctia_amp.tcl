@@ -237,10 +237,10 @@ taps nl2 {0 1 3 4 5} 10.3
 hwire m2 10.3 47.35 [expr {[sx nl2 5] + 0.15}]
 via1 47.5 10.3
 
-# TH joins MTH, MAH and MBH on its own riser
-set riser(TH) 63.7
+# TH takes MTH's drains up its riser to MAH and MBH
+set riser(TH) 56.3
 taps nl2 {2 4} 8.8
-hwire m2 8.8 [expr {[sx nl2 2] - 0.15}] [expr {$riser(TH) + 0.15}]
+hwire m2 8.8 [expr {[sx nl2 2] - 0.15}] [expr {[sx nl2 4] + 0.15}]
 via2 $riser(TH) 8.8
 
 # NL joins MAL, MRL and the gates of MOL and MDL
@@ -263,79 +263,96 @@ via1 [gx nl2 5] [gy nl2 1 high] h
 hwire m2 [gy nl2 1 high] [expr {$riser(DBL) - 0.15}] [expr {[gx nl2 5] + 0.15}]
 via2 $riser(DBL) [gy nl2 1 high]
 
-# High limiter pair
-# MAH (two 4u/1u fingers on NH) and MBH (3.8u/1u) share TH.
-puts "ctia_amp: high limiter"
-fet mah sg13_hv_nmos 64.6 3.5 4 1 2 1
-fet mbh sg13_hv_nmos 64.6 9.5 3.8 1 1 1
-gate_bar mah 0 high 0 1
-via1 [sx mah 1] 6.0
-hwire m2 6.0 [expr {$riser(TH) - 0.15}] [expr {[sx mah 1] + 0.15}]
-via2 $riser(TH) 6.0
-via1 [sx mbh 0] 11.5
-hwire m2 11.5 [expr {$riser(TH) - 0.15}] [expr {[sx mbh 0] + 0.15}]
-via2 $riser(TH) 11.5
-vwire m3 $riser(TH) 5.85 11.65
-
-# NH from both MAH drains up its riser at the right
-set riser(NH) 68.5
-taps mah {0 2} 5.0
-hwire m2 5.0 [expr {[sx mah 0] - 0.15}] [expr {$riser(NH) + 0.15}]
-via2 $riser(NH) 5.0
-
-# OUT to the MAH gates
-set riser(OUT_HI) 64.2
-via1 65.5 [gy mah 0 high] h
-hwire m2 [gy mah 0 high] [expr {$riser(OUT_HI) - 0.15}] 65.65
-via2 $riser(OUT_HI) [gy mah 0 high]
-
-# VCLAMP_HI to the MBH gate, DBH from its drain
-via1 [gx mbh 0] [gy mbh 0 high] h
-up23 [gx mbh 0] [gy mbh 0 high]
-vwire m3 [gx mbh 0] [gy mbh 0 high] $line_y(VCLAMP_HI)
-via3 [gx mbh 0] $line_y(VCLAMP_HI)
-set riser(DBH) [sx mbh 1]
-stack13 $riser(DBH) 12.8
-
 # tie the NMOS guard rings to each other and to the VSS rail
-foreach x {3.0 30.0 48.0 66.0} {
+foreach x {3.0 30.0 48.0} {
     vwire m1 $x [expr {$vss_y + 0.7}] 3.55 0.3
 }
 vwire m1 10.0 11.5 13.1 0.3
 vwire m1 48.0 5.6 7.6 0.3
-vwire m1 64.8 8.6 9.6 0.3
 
 # High limiter pull-up
-# The diode MDH, then MOH (14 fingers), in one row of 1u/0.5u fingers on NH,
-# in a well on VDD.
+# MOH as seven 2u/0.5u fingers with X on the odd strips, and the diode MDH
+# (1u/0.5u) beside it, in wells on VDD. Seven wide fingers in place of 14
+# narrow ones halve the gate poly over the well, which loads NH and delays
+# the limiter.
 puts "ctia_amp: high limiter pull-up"
-fet moh sg13_hv_pmos 29.0 15.0 1 0.5 15 1
+fet moh sg13_hv_pmos 29.0 15.0 2 0.5 7 1
+fet mdh sg13_hv_pmos 37.5 15.0 1 0.5 1 1
 gate_pads moh
-gate_bar moh 0 high 0 14 [sx moh 0]
-jog moh 0 0 high
-lassign [ring moh] - - moh_right
-taps moh {1 3 5 7 9 11 13 15} 15.85
-hwire m2 15.85 [expr {[sx moh 1] - 0.15}] [expr {$moh_right + 0.15}]
-via1 $moh_right 15.85
-taps moh {2 4 6 8 10 12 14} 16.35
-hwire m2 16.35 [expr {[sx moh 2] - 0.15}] [expr {$trunk(X) + 0.15}]
-via2 $trunk(X) 16.35
-via1 42.0 [gy moh 0 high] h
-hwire m2 [gy moh 0 high] 41.85 [expr {$riser(NH) + 0.15}]
-via2 $riser(NH) [gy moh 0 high]
+gate_pads mdh
+gate_bar moh 0 high 0 6
+gate_bar mdh 0 high 0 0 [sx mdh 1]
+jog mdh 0 1 high
+taps moh {0 2 4 6} 15.9
+via1 [sx mdh 0] 15.9
+via1 29.0 15.9
+hwire m2 15.9 28.85 [expr {[sx mdh 0] + 0.15}]
+taps moh {1 3 5 7} 16.4
+hwire m2 16.4 [expr {[sx moh 1] - 0.15}] [expr {$trunk(X) + 0.15}]
+via2 $trunk(X) 16.4
 
-# MRH and the diode MDBH beside the pull-up row, which keeps NH and DBH short
-# From the left: MRH, then MDBH x2 around the DBH strip.
+# NH leaves both gate bars above the rows
+set nh_route 18.5
+set nh_y 16.81
+via1 [gx moh 3] [gy moh 0 high] h
+vwire m2 [gx moh 3] [gy moh 0 high] $nh_route
+via1 [gx mdh 0] [gy mdh 0 high] h
+rect m1 [expr {[gx mdh 0] - 0.15}] [expr {[gy mdh 0 high] - 0.105}] [expr {[sx mdh 1] + 0.13}] [expr {[gy mdh 0 high] + 0.105}]
+vwire m2 [gx mdh 0] [gy mdh 0 high] $nh_route
+
+# MDBH and MRH beside the pull-up row
+# MDBH x2 around the DBH strip, then MRH with NH on the right end, next to
+# the high limiter pair, which keeps NH short.
 fet mrh sg13_hv_pmos 47.2 14.5 2 2 3 1
 gate_bar mrh 0 low 0 2
-jog mrh 0 2 low
-taps mrh {1 3} 15.5
-hwire m2 15.5 47.05 [expr {[sx mrh 3] + 0.15}]
+jog mrh 0 1 low
+taps mrh {0 2} 15.5
+hwire m2 15.5 47.05 [expr {[sx mrh 2] + 0.15}]
 via1 47.2 15.5
-via1 [sx mrh 0] [gy moh 0 high]
-via1 [sx mrh 2] 16.2
-hwire m2 16.2 [expr {[sx mrh 2] - 0.15}] [expr {$riser(DBH) + 0.15}]
-via2 $riser(DBH) 16.2
+
+# High limiter pair
+# MAH (two 4u/1u fingers on NH) beside MRH, MBH (3.8u/1u) above it, both on TH.
+puts "ctia_amp: high limiter"
+fet mah sg13_hv_nmos 57.6 13.0 4 1 2 1
+fet mbh sg13_hv_nmos 57.6 19.0 3.8 1 1 1
+gate_bar mah 0 high 0 1
+
+# NH joins MOH, MDH, MRH and both MAH drains
+hwire m2 $nh_route [expr {[gx moh 3] - 0.1}] [expr {[sx mrh 3] + 0.1}]
+vwire m2 [sx mrh 3] $nh_y $nh_route
+via1 [sx mrh 3] $nh_y
+taps mah {0 2} $nh_y
+hwire m2 $nh_y [expr {[sx mrh 3] - 0.15}] [expr {[sx mah 2] + 0.15}]
+
+# TH to the MAH and MBH sources
+set th_mah 15.0
+set th_mbh 20.0
+via1 [sx mah 1] $th_mah
+hwire m2 $th_mah [expr {$riser(TH) - 0.15}] [expr {[sx mah 1] + 0.15}]
+via2 $riser(TH) $th_mah
+via1 [sx mbh 0] $th_mbh
+hwire m2 $th_mbh [expr {$riser(TH) - 0.15}] [expr {[sx mbh 0] + 0.15}]
+via2 $riser(TH) $th_mbh
+vwire m3 $riser(TH) 8.65 [expr {$th_mbh + 0.15}]
+
+# DBH from the MBH drain to the MDBH diode
+set dbh_y 22.0
+set riser(DBH) [sx mrh 1]
+stack13 $riser(DBH) 16.25
+vwire m3 $riser(DBH) 16.25 $dbh_y
+via1 [sx mbh 1] $dbh_y
+hwire m2 $dbh_y [expr {$riser(DBH) - 0.15}] [expr {[sx mbh 1] + 0.15}]
+via2 $riser(DBH) $dbh_y
+
+# VCLAMP_HI down to the MBH gate
+via1 [gx mbh 0] [gy mbh 0 low] h
+up23 [gx mbh 0] [gy mbh 0 low]
+vwire m3 [gx mbh 0] $line_y(VCLAMP_HI) [gy mbh 0 low]
+via3 [gx mbh 0] $line_y(VCLAMP_HI)
+
+# tie both rings to the NMOS rings below
+vwire m1 58.6 11.5 13.1 0.3
+vwire m1 57.8 18.1 19.1 0.3
 
 # Input pair
 # 20 fingers of 25u/2u each for M1 (A) and M2 (B) in two rows, pairs of
@@ -464,14 +481,14 @@ hwire m2 47.0 [expr {$riser(DBL) - 0.15}] [expr {[sx mbl 1] + 0.15}]
 via2 $riser(DBL) 47.0
 vwire m3 $riser(DBL) [expr {[gy nl2 1 low] - 0.15}] 47.15
 
-# OUT to the MAL gates and the MAH gates along Metal4
+# OUT to the MAL and MAH gates along Metal4
 set out_y 20.0
-hwire m4 $out_y $trunk(OUT) $riser(OUT_HI) $out_width
+hwire m4 $out_y $trunk(OUT) $riser(OUT_LO) $out_width
 via3 $trunk(OUT) $out_y
 via3 $riser(OUT_LO) $out_y
-via3 $riser(OUT_HI) $out_y
-vwire m3 $riser(OUT_LO) $out_y [gy mal 0 low]
-vwire m3 $riser(OUT_HI) [gy mah 0 high] $out_y
+via1 $riser(OUT_LO) [gy mah 0 high] h
+up23 $riser(OUT_LO) [gy mah 0 high]
+vwire m3 $riser(OUT_LO) [gy mah 0 high] [gy mal 0 low]
 
 # Nulling resistor
 puts "ctia_amp: nulling resistor"
@@ -488,8 +505,8 @@ via3 $rz_x $x_y
 vwire m3 $rz_x $x_y $rz_low
 up23 $rz_x $rz_low
 
-# tie the resistor's ring to the VSS rings below
-vwire m1 66.7 14.4 27.1 0.3
+# tie the resistor's ring to the VSS rail
+vwire m1 66.7 [expr {$vss_y + 0.7}] 27.1 0.3
 
 # PMOS unit rows
 # 2u/2u fingers on VBP. Row 0 holds MT x8 and M7 x8. Row 1 holds three
@@ -550,8 +567,6 @@ foreach {net k y} {TL 4 66.0 NB 16 60.0} {
 }
 vwire m3 $riser(TL) 29.85 66.0
 vwire m3 $riser(NB) [expr {[gy nl2 0 high] - 0.15}] 60.0
-vwire m3 $riser(DBH) 12.8 16.35
-vwire m3 $riser(NH) 4.85 [expr {[gy moh 0 high] + 0.15}]
 
 # tie the PMOS rings to each other and to the VDD rail
 foreach x {3.0 20.0 40.0} {
@@ -560,9 +575,8 @@ foreach x {3.0 20.0 40.0} {
 foreach x {3.0 20.0 38.0} {
     vwire m1 $x 88.0 [expr {$vdd_y - 0.7}] 0.3
 }
-foreach x {32.0 42.0} {
-    vwire m1 $x 17.1 27.55 0.3
-}
+vwire m1 32.0 18.1 27.55 0.3
+vwire m1 38.5 17.1 27.55 0.3
 vwire m1 50.0 17.6 27.55 0.3
 
 # Miller capacitor
