@@ -297,6 +297,8 @@ set nh_y 16.81
 via1 [gx moh 3] [gy moh 0 high] h
 vwire m2 [gx moh 3] [gy moh 0 high] $nh_route
 via1 [gx mdh 0] [gy mdh 0 high] h
+
+# square off the via pad, which would leave a notch under the gate bar
 rect m1 [expr {[gx mdh 0] - 0.15}] [expr {[gy mdh 0 high] - 0.105}] [expr {[sx mdh 1] + 0.13}] [expr {[gy mdh 0 high] + 0.105}]
 vwire m2 [gx mdh 0] [gy mdh 0 high] $nh_route
 
@@ -350,7 +352,7 @@ up23 [gx mbh 0] [gy mbh 0 low]
 vwire m3 [gx mbh 0] $line_y(VCLAMP_HI) [gy mbh 0 low]
 via3 [gx mbh 0] $line_y(VCLAMP_HI)
 
-# tie both rings to the NMOS rings below
+# tie the MAH and MBH rings to the NMOS rings below
 vwire m1 58.6 11.5 13.1 0.3
 vwire m1 57.8 18.1 19.1 0.3
 
