@@ -67,3 +67,10 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **Contact bars on shared guard rings.** Where two generator devices of bias_gm or tgate shared a side of their guard rings, both drew a contact row there at different heights, and DRC reported CntB.a1, CntB.b, CntB.b2 and CntB.h1. Only one device now contacts a shared side.
 - **The bias schematic stopped at 10 ps without its wire loads.** With the 5 fF estimates gone from VBN and DEGEN, the start-up bench at the 0.1 us ramp stopped with a time step too small from the all-zero initial state (tt, schematic). The extracted bias carries 24 fF on VBN and starts in 5.73 us, and the benches simulate the extraction. A schematic run of startup still stops, so that view is not used for start-up.
 - **The bias resistor had five bends.** Magic's rppd generator draws straight bodies only, so R1 became 14 straight segments of 0.5u/19.08u in series in the schematic and the layout. The resistance moves by +0.025% at tt and the bias current by -0.04%.
+- **M2.e beside the S&H output track.** The m2 jog that takes stage 2's VSS down to its via stacks was 1.07 um tall and sat 0.21 um from the 0.2 um OUT track, where M2.e asks for 0.24 um along a run of more than 1 um. The jog went to 0.5 um.
+- **Latch-up rule on the CTIA input pair.** Drawn as one double-height array, the pair left P+ diffusion more than 20 um from a well tie (LU.a). Each row now has its own ring, and the two wells merge into one n-well.
+- **Dummies counted as transistors.** A dummy between a signal strip and a supply strip (NL and VSS) is not shorted, so LVS counted it. Every dummy now sits between strips of one net.
+- **Metal2 area on lone via pads.** Single via2 landings on gate bars and resistor ends failed M2.d. They are 0.4 um square.
+- **cap_cmim clamped to 30 um.** The kit's generator limits w and l to 30 um and only says so in a message, so Cc and CB came out smaller than drawn. The script raises the generator's wmax and lmax, which keeps each as one device, and DRC passes.
+- **CTIA ramp refused after the first extraction.** The output fell 5.2 mV when the high limiter engaged at tt, against the 5 mV that the ramp check allows (2.8 mV on the schematic). NH carried 29 fF of wiring against its 2 fF estimate, because it ran from MRH to MAH across the cell. MRH, MDBH, MAH and MBH moved beside the pull-up row, and MOH became seven 2u fingers, which brought NH to 10.8 fF and the fall back to 2.8 mV at tt.
+- **The noise bench lost the CTIA input pair.** Magic does not keep instance names, so the extracted core had no xamp.xm1 for the 1/f part. The finger merge now names a merged group after the one schematic transistor that it matches.
