@@ -228,3 +228,90 @@ commit 380f8fe unless another run is named.
        against the plan's 2, because a run covers 138 us with the analog
        pixel clock. A clock inside the Icarus image stopped ngspice (see the
        failure notes).
+
+Review of the first version as built
+------------------------------------
+
+The first version was read as netlists, layout script, benches and
+waveforms, run as copies of its own benches and tried from a fresh clone as a
+new user would. The drawn core was placed twice side by side in Magic and
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - The drawn S&H core could not be placed at its 70 um pitch. Its VDD and
+       VSS rails ran down the left and right edges, and INP, INN, VBP, MODE
+       and MODE_B ended on an edge, so two copies side by side joined VDD to
+       VSS, and a mirrored pair joined the hold nodes of two channels.
+     - high
+     - Only lines common to every channel cross the left and right edges, each
+       at one height on its own metal. Every other shape stays inside. Each
+       leaf drawn at the full pitch is also judged as a row of four copies,
+       the third mirrored.
+     - DRC and LVS of sh_amp_row and ctia_amp_row in signoff/sh_amp.toml and
+       signoff/ctia_amp.toml
+     - STATUS_P1
+   * - P2
+     - A truncated schematic passed. xschem's messages went to /dev/null, a
+       half-written tgate netlist stayed in build/netlist, and a second make
+       took it as built.
+     - high
+     - xschem writes into a folder of its own, and the netlist moves into
+       place only when xschem exits cleanly and the netlist carries the
+       symbol's ports and one line for each device of the schematic. Make
+       deletes the target of any recipe that fails.
+     - make test-netlist (truncates a copy of tgate.sch at 1400 bytes, and
+       runs make with PDK_ROOT=/nokit)
+     - STATUS_P2
+   * - P3
+     - The main job printed nothing for 184 s of its 191 s.
+     - medium
+     - The sequencer image prints its progress every 50 pixel clocks, and
+       make sim passes the run logs' progress lines through while signoff
+       sim runs.
+     - make sim BENCH=channel CORNER=tt
+     - STATUS_P3
+   * - P4
+     - The 0.2 um m2 wires and single vias that carry 280 uA to 350 uA in
+       high-current mode were not checked against the kit's current density
+       rule at 85 C.
+     - medium
+     - Wires and cuts on the high-mode paths follow SG13G2 Process
+       Specification, section 2.15 Maximum Current Densities, cited in each
+       layout script.
+     - layout/sh_amp.tcl and layout/ctia_amp.tcl, the datasheet's layout
+       section
+     - STATUS_P4
+   * - P5
+     - The line average of 50.9 uA leaves out the current surge at each MODE
+       edge.
+     - medium
+     - The average is measured over a whole line from a transient, surges
+       included.
+     - line_average (project row)
+     - STATUS_P5
+   * - P6
+     - The extracted MODE and MODE_B loads are above the 92 fF a channel that
+       the benches assume.
+     - low
+     - Group loads in the benches come from the extracted cells.
+     - mode_drv with the group-of-8 load
+     - STATUS_P6
+   * - P7
+     - The README put its two commands at lines 87 and 93, named no source or
+       version for signoff and the other tools, and gave no FLOW_HOME
+       default.
+     - low
+     - The README opens with what the IP is, its diagram and results, then
+       the two commands and the setup.
+     - the README
+     - STATUS_P7

@@ -205,16 +205,8 @@ pin VBP_CTIA m3 [expr {$trunk(VBP_CTIA) - 0.1}] [expr {$trunk_top - 1.0}] [expr 
 pin VBP_SH m3 [expr {$trunk(VBP_SH) - 0.1}] [expr {$trunk_top - 1.0}] [expr {$trunk(VBP_SH) + 0.1}] $trunk_top
 
 # fix the outline half a spacing rule beyond every shape
-select top cell
-lassign [select bbox] x1 y1 x2 y2
-select clear
-set margin 0.5
-set outline [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
-box values {*}$outline
-units internal
-property FIXED_BBOX [box values]
-units microns
+lassign [fix_outline 0.5] x1 y1 x2 y2
 
 write_views bias_gm
-puts [format "bias_gm: wrote build/layout/bias_gm.gds, %.2f x %.2f um" [expr {$x2 - $x1 + 2 * $margin}] [expr {$y2 - $y1 + 2 * $margin}]]
+puts [format "bias_gm: wrote build/layout/bias_gm.gds, %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 quit -noprompt

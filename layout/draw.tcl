@@ -95,3 +95,16 @@ proc write_views {cell} {
     gds write build/layout/$cell.gds
     lef write build/lef/$cell.lef
 }
+
+# fix the outline a margin beyond every shape, for the LEF size
+proc fix_outline {margin} {
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set outline [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+    box values {*}$outline
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+    return $outline
+}

@@ -112,16 +112,8 @@ pin VSS m1 0.5 [expr {$mn_y - 0.08}] 1.5 [expr {$mn_y + 0.08}]
 pin VDD m1 [expr {$mp_x + $pmos_pitch + 0.3}] [expr {$rail_top - 0.23}] [expr {$mp_x + $pmos_pitch + 1.5}] [expr {$rail_top - 0.07}]
 
 # fix the outline half a spacing rule beyond every shape
-select top cell
-lassign [select bbox] x1 y1 x2 y2
-select clear
-set margin 0.5
-set outline [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
-box values {*}$outline
-units internal
-property FIXED_BBOX [box values]
-units microns
+lassign [fix_outline 0.5] x1 y1 x2 y2
 
 write_views tgate
-puts [format "tgate: wrote build/layout/tgate.gds, %.2f x %.2f um" [expr {[lindex $outline 2] - [lindex $outline 0]}] [expr {[lindex $outline 3] - [lindex $outline 1]}]]
+puts [format "tgate: wrote build/layout/tgate.gds, %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 quit -noprompt

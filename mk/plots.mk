@@ -6,11 +6,13 @@ PLOT_SCRIPTS := scripts/plot_curves.tcl scripts/inl.tcl
 
 .PHONY: plots plot-line test-plots
 
-plots: doc/sh_amp_layout.png doc/settle.png doc/mode_cycle.png doc/ctia_inl.png
+plots: doc/sh_amp_layout.png doc/ctia_amp_layout.png doc/settle.png doc/mode_cycle.png doc/ctia_inl.png
 
-# picture of the drawn core
-doc/sh_amp_layout.png: build/layout/sh_amp.gds scripts/plot_layout.py
-	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd cell=sh_amp -rd png=$@
+# pictures of the drawn op-amp cores, 8 pixels an um
+layout_size_sh_amp := 560x948
+layout_size_ctia_amp := 560x744
+doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd cell=$* -rd size=$(layout_size_$*) -rd png=$@
 
 # run a bench for its curves, its corners one after another
 # Each bench gets its own run folder, so make -j2 can run two benches at once.
