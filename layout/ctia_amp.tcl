@@ -582,20 +582,23 @@ vwire m1 38.5 17.1 27.55 0.3
 vwire m1 50.0 17.6 27.55 0.3
 
 # Miller capacitor
-# Cc lies over the pair and the output driver: top plate CZ, bottom plate
-# OUT. The kit's generator stops at 30 um, so its limits are raised to draw
-# the 51.6 um square as one device. Both plates leave the MIM before they drop.
+# Cc lies over the pair and the output driver: top plate OUT, bottom plate
+# CZ. The bottom plate faces the input pair's gates, and on OUT it coupled
+# 6.7 fF from INN to OUT in parallel with Cint, a gain error of 0.34%. CZ sits
+# near X, which hardly moves while the output ramps. The kit's generator stops
+# at 30 um, so its limits are raised to draw the 51.6 um square as one device.
+# Both plates leave the MIM before they drop.
 puts "ctia_amp: Miller capacitor"
 device cc cap_cmim 1.0 1.0 {w 51.6 l 51.6 wmax 60 lmax 60}
 
-# bottom plate to the OUT line
-rect m5 53.6 19.6 56.0 20.4
+# top plate to the OUT line
+rect m6 52.0 19.0 56.5 21.0
+via5 55.5 $out_y
 via4 55.5 $out_y
 
-# top plate to the high end of Rz
-rect m6 52.0 49.0 68.2 51.0
-rect m6 66.4 49.0 68.2 57.1
-via5 $rz_x $rz_high
+# bottom plate to the high end of Rz
+rect m5 53.0 49.0 68.2 51.0
+rect m5 66.4 49.0 68.2 56.6
 via4 $rz_x $rz_high
 via3 $rz_x $rz_high
 up23 $rz_x $rz_high

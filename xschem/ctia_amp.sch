@@ -61,9 +61,9 @@ C {lab_pin.sym} 620 -50 0 1 {name=l29 lab=X}
 C {lab_pin.sym} 620 10 0 1 {name=l30 lab=CZ}
 T {14 kOhm: zero in the left half-plane} 730 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 620 120 0 0 {name=CC model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 620 90 0 1 {name=l31 lab=CZ}
-C {lab_pin.sym} 620 150 0 1 {name=l32 lab=OUT}
-T {4 pF, bottom plate on OUT} 730 110 0 0 0.25 0.25 {}
+C {lab_pin.sym} 620 90 0 1 {name=l31 lab=OUT}
+C {lab_pin.sym} 620 150 0 1 {name=l32 lab=CZ}
+T {4 pF, bottom plate on CZ, away from INN} 730 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 620 260 0 0 {name=CB model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 620 290 0 1 {name=l34 lab=VBP}

@@ -2,7 +2,7 @@
 
 indsh is the column readout channel of an uncooled microbolometer focal-plane array on IHP SG13G2, built from sg13_hv devices on a single 3.3 V supply (3.0 V to 3.6 V, -40 C to 85 C). A CTIA integrates the difference between the active bolometer current and its blind reference on a 2 pF cap_cmim. A flip-around sample-and-hold stores the result and drives the shared 3 pF output bus in the channel's own slot.
 
-The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). It idles in a hold mode and enters a high-current mode only while its group of 48 channels owns the bus, which is 12% of a line. With the sh_current figures at tt on the extracted core (9.98 uA and 351.1 uA, CI run at commit 380f8fe), the op-amp averages 0.88 x 9.98 + 0.12 x 351.1 = 51 uA over a line, against 351 uA for an op-amp that stays in high-current mode.
+The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). It idles in a hold mode and enters a high-current mode only while its group of 48 channels owns the bus, which is 12% of a line. With the sh_current figures at tt («HOLD» uA and «HIGH» uA, «RUN»), the op-amp averages 0.88 x «HOLD» + 0.12 x «HIGH» = «AVG» uA over a line, against «HIGH» uA for an op-amp that stays in high-current mode.
 
 ```
  detector pair       +-----------+         +--------------+         +-------------+
@@ -16,9 +16,11 @@ The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout 
                      +----------------------------+   +------------+
 ```
 
+Every leaf that the channel is built from is drawn in Magic at the 70 um channel pitch or inside it, and every bench simulates the extracted layouts: the CTIA op-amp (ctia_amp, 70 um by 93 um), the S&H op-amp with its bus gate (sh_amp, 70 um by 118.5 um), the transmission gate (tgate, 7.94 um by 9.16 um) and the bias (bias_gm, 26.99 um by 23.72 um). Only the group's mode driver (mode_drv) and the wires between the blocks are still schematic estimates.
+
 ## Results
 
-The figures below come from one CI run (.ci/run on a clean clone at commit 380f8fe, empty HOME, 790 s on 8 cores), which ended with SIGNOFF PASS for both configurations, channel and sh_amp. Every bench uses the kit's models and the real bias_gm. The S&H op-amp core (sh_amp) is simulated as its extracted layout wherever a bench holds it, which is every S&H and whole-channel bench. The other cells are schematics with estimated wire loads. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The model rows come from the real-number S&H model with parameters that its bench fitted to the extracted core at the same corner, and the sequencer rows from its RTL in Icarus and its routed netlist.
+The figures below come from one CI run («RUN»), which ended with SIGNOFF PASS for every configuration. Every bench uses the kit's models and the real bias_gm, and every drawn leaf is simulated as Magic extracts it (capacitance only, equal parallel fingers merged). The view column names the drawn cells of a bench as extracted, and mode_drv, where a bench holds it, as a schematic. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The model rows come from the real-number S&H model with parameters that its bench fitted to the extracted core at the same corner, and the sequencer rows from its RTL in Icarus and its routed netlist.
 
 | Row of the specification | Limit | tt | Worst in CI | View | Bench |
 |---|---|---|---|---|---|
@@ -45,55 +47,41 @@ The figures below come from one CI run (.ci/run on a clean clone at commit 380f8
 | Worst slack at the slow corner with a 5% derate | 0 ns or more | 0.531 ns | | routed block | seq_flow |
 | Worst slack at the fast corner with a 5% derate | 0 ns or more | 0.221 ns | | routed block | seq_flow |
 
-The project holds the plan's budgets to rows of its own, in signoff/channel.toml and signoff/sh_amp.toml:
+## Running it
 
-| Project row | Limit | tt | Worst in CI | Bench |
-|---|---|---|---|---|
-| First slot of a group against its later slots (VBP_SH recovery) | 0.5 mV, every corner | 0.25 mV | 0.39 mV, ff_hot | mode_cycle |
-| Open bus gate at BUS, worst of 0.5, 1.5 and 2.5 V | 40 fF, every corner | 11.1 fF | 11.4 fF, ss_cold | bus_gate (sh_amp alone, extracted) |
-| ctia_amp supply current with its limiters | 28 uA, tt | 26.6 uA | tt only | ctia_ramp |
-| Channel output noise target | 270 uV, tt | 256 uV | tt only | noise |
-| Bias current after the ramp against the conducting point | 3%, every corner | 7e-7% | 6e-4%, ss_cold | startup |
-| MODE and MODE_B edges into a group load of 5.1 pF | 10 ns, every corner | 2.4 ns | 3.2 ns, ss_cold | mode_drv |
-| MODE window from the sequencer in co-simulation | 0 errors | 0 | 0 | mode_drv |
-
-The drawn core passes the kit's DRC with no violation and matches its schematic in LVS (16 merged devices and 11 ports). It is 70.0 um wide and 118.5 um high. The picture is doc/sh_amp_layout.png, made by `make plots`.
-
-In high-current mode the read-out sits below the held value by Toprak's equation 2.7 offset, which is independent of the input and is reversed when the op-amp returns to hold mode (mode_cycle, extracted core). offset_high_mv is -3.46 mV at tt, -2.44 mV at ss_cold and -4.85 mV at ff_hot, and spreads from -0.67 mV to -5.42 mV over the 8 mismatch samples at tt. The first slot of a group, read LEAD cycles after MODE rises, sits 0.12 mV to 0.39 mV further down. The slot-383 channel of channel_short loses 3.6 mV from its held value to its read-out at tt (5.0 mV at ff_hot), nearly all of it that offset, and less than 0.06 mV in hold mode.
-
-The noise estimate at tt splits into the integration window 135 uV (1/f part 103 uV, white part 88 uV), CTIA reset 59 uV, CTIA wideband at sampling 87 uV, S&H sampling 125 uV and the S&H op-amp on the bus 142 uV. ngspice has no periodic noise analysis, so these are estimates from .noise with the phases weighted by hand.
-
-Each block's shortest bench was also run once at the crossings of supply, temperature and process that the ranges allow (`make crossed`, configuration corners/crossed.toml, outside CI). Every row judged there was met, on the extracted core where a bench holds it. The table is doc/crossed_corners.md. The closest figures were first_slot at 0.32 mV (sf, 3.0 V, 85 C) and main_corners at 5.4 mV (ss, 3.6 V, 85 C). ctia_amp draws up to 30.6 uA at the hot crossings, against a budget that the project holds at tt only.
-
-## Getting started
-
-You need the tools below on the PATH and the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk).
-
-| Tool | Use |
-|---|---|
-| signoff | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending. |
-| ngspice 45 | every bench, with d_cosim and Icarus for the sequencer |
-| xschem | netlists of the leaf cells |
-| Icarus Verilog | the sequencer in co-simulation, its benches and the real-number model |
-| Yosys, OpenROAD and its flow scripts (ORFS, under `FLOW_HOME`) | the sequencer through the kit's stock flow (seq_flow) |
-| ImageMagick | the datasheet's curves (scripts/plot_curves.tcl) and their test |
-| Magic | the drawn S&H core, from layout/sh_amp.tcl, and its extraction |
-| Netgen, KLayout | LVS and DRC inside signoff, and the layout picture |
-| tclsh with tcllib | measurement scripts and their tests |
-
-Run the whole channel at typical, three lines with the sequencer in the loop, and print its error:
+Run the whole channel at typical, three lines with the sequencer in the loop, and print its error (about five minutes, with the simulated time printed every 50 pixel clocks):
 
 ```
 make sim BENCH=channel CORNER=tt
 ```
 
-Run the tests of the measurement scripts, the bench measurements and the sequencer:
+Run the tests of the measurement scripts, the build, the bench measurements and the sequencer:
 
 ```
 make test
 ```
 
-`make all` netlists the leaf cells, builds the sequencer images, draws the S&H core into build/layout/sh_amp.gds and extracts it into build/extracted/. `make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after `make test` (.ci/run). `make crossed` runs the crossed corners and rewrites doc/crossed_corners.md.
+## Setup
+
+You need the IHP SG13G2 PDK under `PDK_ROOT` and the tools below on the PATH. The versions are those that the results above were made with.
+
+| Tool | Version | Where it comes from | Use |
+|---|---|---|---|
+| signoff | 1.6c | the sign-off command installed on the build machine (/opt/signoff, on the PATH as /usr/local/bin/signoff) | judges every configuration in signoff/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending |
+| IHP SG13G2 PDK | 0.3.0 | the open PDK, under `PDK_ROOT` (default /opt/pdk) | models, device generators, DRC and LVS decks, standard cells |
+| ngspice | 45 | installed on the build machine (/usr/local/bin) | every bench, with d_cosim and Icarus for the sequencer |
+| xschem | 3.4.7 | installed on the build machine (/usr/local/bin) | netlists of the leaf cells |
+| Icarus Verilog | 13.0 | installed on the build machine (/opt/sim/bin) | the sequencer in co-simulation, its benches and the real-number model |
+| Magic | 8.3.629 | installed on the build machine (/usr/local/bin) | the drawn leaves, their LEF abstracts and their extraction |
+| Netgen | 1.5.321 | installed on the build machine (/usr/local/bin) | LVS inside signoff |
+| KLayout | 0.30.8, with its Python module in `PYTHON_EXE` (default /opt/eda/bin/python3) | installed on the build machine (/usr/local/bin, /opt/eda) | DRC inside signoff, EXTBlock on the drawn resistors, the rows of four and the layout pictures |
+| Yosys, OpenROAD and OpenROAD-flow-scripts | Yosys 0.69, OpenROAD 26Q2 | installed on the build machine (/usr/local/bin), the flow scripts under `FLOW_HOME` (default /opt/orfs/flow) | the sequencer through the kit's stock flow (seq_flow) |
+| ImageMagick | 7.1.1 | installed on the build machine (/usr/local/bin), or Debian's imagemagick package, which .ci/run installs where convert is missing | the datasheet's curves (scripts/plot_curves.tcl) and their test |
+| make, tclsh 8.6 with tcllib 2.0, rsync | Debian 13 | Debian's packages make, tcl, tcllib and rsync | the build, the measurement scripts and their tests |
+
+.ci/run installs the Debian packages when they are missing, sets the three defaults above and checks that every other tool is on the PATH before it builds anything.
+
+`make all` netlists the leaf cells, builds the sequencer images, draws every leaf with Magic into build/layout/ (with its LEF abstract in build/lef/, and the rows of four of the full-pitch cells) and extracts each into build/extracted/. `make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after `make test` (.ci/run). `make crossed` runs the crossed corners and rewrites doc/crossed_corners.md.
 
 | Target | What it does |
 |---|---|
@@ -105,14 +93,36 @@ make test
 
 The datasheet, doc/datasheet.md, is the user guide of the channel.
 
+## More results
+
+The project holds the plan's budgets and each drawn leaf to rows of its own, in signoff/channel.toml and in each leaf's configuration:
+
+| Project row | Limit | tt | Worst in CI | Bench |
+|---|---|---|---|---|
+| First slot of a group against its later slots (VBP_SH recovery) | 0.5 mV, every corner | 0.25 mV | 0.39 mV, ff_hot | mode_cycle |
+| Open bus gate at BUS, worst of 0.5, 1.5 and 2.5 V | 40 fF, every corner | 11.1 fF | 11.4 fF, ss_cold | bus_gate (sh_amp alone, extracted) |
+| ctia_amp supply current with its limiters | 28 uA, tt | 26.6 uA | tt only | ctia_ramp |
+| Channel output noise target | 270 uV, tt | 256 uV | tt only | noise |
+| Bias current after the ramp against the conducting point | 3%, every corner | 7e-7% | 6e-4%, ss_cold | startup |
+| MODE and MODE_B edges into a group load of 5.1 pF | 10 ns, every corner | 2.4 ns | 3.2 ns, ss_cold | mode_drv |
+| MODE window from the sequencer in co-simulation | 0 errors | 0 | 0 | mode_drv |
+
+Each drawn leaf passes the kit's DRC with no violation and matches its schematic in LVS in its own configuration of kind analog (signoff/ctia_amp.toml, signoff/sh_amp.toml, signoff/tgate.toml, signoff/bias_gm.toml), which also checks its LEF abstract. The two full-pitch cores are also judged as a row of four copies, the third mirrored, so that a shape that reaches the wrong edge fails DRC or LVS. The pictures are doc/ctia_amp_layout.png and doc/sh_amp_layout.png, made by `make plots`.
+
+In high-current mode the read-out sits below the held value by Toprak's equation 2.7 offset, which is independent of the input and is reversed when the op-amp returns to hold mode (mode_cycle, extracted core). offset_high_mv is -3.46 mV at tt, -2.44 mV at ss_cold and -4.85 mV at ff_hot, and spreads from -0.67 mV to -5.42 mV over the 8 mismatch samples at tt. The first slot of a group, read LEAD cycles after MODE rises, sits 0.12 mV to 0.39 mV further down. The slot-383 channel of channel_short loses 3.6 mV from its held value to its read-out at tt (5.0 mV at ff_hot), nearly all of it that offset, and less than 0.06 mV in hold mode.
+
+The noise estimate at tt splits into the integration window 135 uV (1/f part 103 uV, white part 88 uV), CTIA reset 59 uV, CTIA wideband at sampling 87 uV, S&H sampling 125 uV and the S&H op-amp on the bus 142 uV. ngspice has no periodic noise analysis, so these are estimates from .noise with the phases weighted by hand.
+
+Each block's shortest bench was also run once at the crossings of supply, temperature and process that the ranges allow (`make crossed`, configuration corners/crossed.toml, outside CI). Every row judged there was met, on the extracted core where a bench holds it. The table is doc/crossed_corners.md. The closest figures were first_slot at 0.32 mV (sf, 3.0 V, 85 C) and main_corners at 5.4 mV (ss, 3.6 V, 85 C). ctia_amp draws up to 30.6 uA at the hot crossings, against a budget that the project holds at tt only.
+
 ## Blocks
 
 | Cell | Kind | Content |
 |---|---|---|
-| ctia_amp | xschem | two-stage Miller op-amp, PMOS input pair of 1000 um² each, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI, 26.6 uA at tt |
-| tgate | xschem | sg13_hv transmission gate, NMOS 1u/0.45u and PMOS 2u/0.4u, half-size dummies on both sides driven by the opposite phase |
-| sh_amp | xschem, drawn | two-mode Miller op-amp, PMOS pair at VCM, drain-side MODE switches in the tail and output-stage legs, bus transmission gate (NMOS 10u/0.45u, PMOS 20u/0.4u) without dummies. Drawn in Magic by layout/sh_amp.tcl, 70 um by 118.5 um |
-| bias_gm | xschem | constant-gm beta multiplier (rppd) with start-up, one output branch for each op-amp at 1 uA |
+| ctia_amp | xschem, drawn | two-stage Miller op-amp, PMOS input pair of 1000 um² each, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI, «CTIA_UA» uA at tt. Drawn by layout/ctia_amp.tcl, 70 um by 93 um |
+| tgate | xschem, drawn | sg13_hv transmission gate, NMOS 1u/0.45u and PMOS 2u/0.4u, half-size dummies on both sides driven by the opposite phase. Drawn by layout/tgate.tcl, 7.94 um by 9.16 um |
+| sh_amp | xschem, drawn | two-mode Miller op-amp, PMOS pair at VCM, drain-side MODE switches in the tail and output-stage legs, bus transmission gate (NMOS 10u/0.45u, PMOS 20u/0.4u) without dummies. Drawn by layout/sh_amp.tcl, 70 um by 118.5 um |
+| bias_gm | xschem, drawn | constant-gm beta multiplier with start-up, one output branch for each op-amp at 1 uA. Its rppd resistor is 14 straight segments of 0.5u/19.08u in series, because Magic's generator draws no bends. Drawn by layout/bias_gm.tcl, 26.99 um by 23.72 um |
 | mode_drv | xschem | level shifter from the 1.2 V logic and the MODE and MODE_B drivers of a group of 48 channels |
 | ctia | SPICE | ctia_amp, Cint of 2 pF, reset and integration gates |
 | sample_hold | SPICE | sh_amp, Ch of 2 pF, SMP, AZ and FLP gates |
@@ -121,9 +131,24 @@ The datasheet, doc/datasheet.md, is the user guide of the channel.
 | mode_seq | SystemVerilog | raises HC 4 cycles before the group's first slot and drops it at the end of its last slot |
 | sh_model | SystemVerilog model | real-number model of the S&H on the bus: charge sharing at SEL closure, slew and overshoot of each step direction, two poles and the high-current offset, read from a parameter file |
 
-The xschem symbols of the kit leave as, ad, ps and pd unset, so the kit's sg13_hv subcircuits compute the junction areas from w and ng. Every leaf cell but sh_amp carries cparasitic wire loads on its inner nets. sh_amp is simulated as Magic extracts it (capacitance only), with its equal parallel fingers merged by scripts/merge_fingers.tcl, because the 408 single fingers slow a transient about 20 times.
+The xschem symbols of the kit leave as, ad, ps and pd unset, so the kit's sg13_hv subcircuits compute the junction areas from w and ng. The drawn leaves (ctia_amp, sh_amp, tgate, bias_gm) carry no estimated wire loads, because every bench simulates them as Magic extracts them (capacitance only), with their equal parallel fingers merged by scripts/merge_fingers.tcl. The 408 single fingers of sh_amp alone slow a transient about 20 times. mode_drv is not drawn yet and keeps its cparasitic wire loads, and the SPICE levels keep their estimates of the wires between blocks.
 
-The drawn core places the input pair in common centroid with end dummies in one n-well tied to TAIL, the mirror and the stage-2 driver interdigitated, and the tail and output legs as one array of 2u/2u units on one VBP gate line with the hold units in the middle. The MODE switches sit beside the array at the drain side, Cc and CK lie over the output stage, and the bus gate sits at the BUS edge.
+## Layout
+
+Each drawn leaf comes from its own Tcl script in layout/, which places the kit's device generators and draws every wire itself. The scripts share the drawing procedures of layout/draw.tcl. Magic leaves EXTBlock off rppd, so layout/extblock.py adds it with KLayout after each script has run.
+
+| Cell | Size | Lines that cross the left and right edges | Other pins |
+|---|---|---|---|
+| sh_amp | 70 um x 118.5 um | VSS (Metal4, y from 2.5 to 6.5 um), INP (Metal2, y from 14.27 to 14.47 um), VDD (Metal4, y from 115 to 118 um) | BUS, SEL, SEL_B, MODE and MODE_B at the bottom edge on Metal3, VBP at the top edge on Metal3, INN on Metal2 and OUT on Metal3 inside |
+| ctia_amp | 70 um x 93 um | VSS (Metal4, y from 0.4 to 2.4 um), VCLAMP_HI (Metal4, y 15.5 um), INP (Metal4, y 40 um), VCLAMP_LO (Metal4, y 45 um), VDD (Metal4, y from 90.5 to 92.5 um) | INN and OUT on Metal3 and VBP on Metal4, inside |
+| tgate | 7.94 um x 9.16 um | none | A, B and CK_B on Metal3, CK on Metal2, VDD and VSS on Metal1 |
+| bias_gm | 26.99 um x 23.72 um | none | VBP_CTIA and VBP_SH on Metal3, VDD and VSS on Metal1 |
+
+Only lines that every channel shares cross the left and right edges of a full-pitch cell, each at one height on its own metal, so a neighbour in either orientation joins these lines and nothing else. Every other shape keeps at least half the spacing rule of its layer inside those edges, and tgate and bias_gm keep every shape 0.5 um inside their outlines. The LEF abstract of each cell has its full outline as its size.
+
+The S&H core places the input pair in common centroid with end dummies in one n-well tied to TAIL, the mirror and the stage-2 driver interdigitated, and the tail and output legs as one array of 2u/2u units on one VBP gate line with the hold units in the middle. The MODE switches sit beside the array at the drain side, Cc and CK lie over the output stage, and the bus gate sits at the bottom edge. The CTIA core places its input pair as two rows of 20 fingers of 25u/2u (ABBAABBAAB over BAABBAABBA) with a dummy at each end of both rows, and its mirror as a common-centroid quad of 3u/21u fingers. Cc lies over the pair and the driver, and the VBP decoupling capacitor over the PMOS units. bias_gm places M2's four units about M1 with M5 and M7 beside it, and M3 and M4 side by side in its PMOS column.
+
+The wires and cuts that carry the high-mode currents of the S&H core (280 uA to 350 uA in the OUT leg from MS2, the OUT track into M5 and stage 2's VSS) follow the kit's current density rule (SG13G2 Process Specification, section 2.15 Maximum Current Densities, given for 11 years at 105 C). Each such joint has two cuts of 0.4 mA each, and each such wire is 0.4 um wide or more, or fed from both ends. The CTIA output stage carries 14 uA at tt, about 20 times less than one cut allows.
 
 ## Ports
 
@@ -165,7 +190,7 @@ Bus settling is judged 120 ns after SEL closes. The next stage samples in the la
 
 Each locked row has a bench of the same name in signoff/channel.toml, which is of kind models and includes signoff/channel.limits.toml, a byte-equal copy of the locked limits. The benches are plain ngspice decks in benches/, except noise and model, which are Tcl command benches that write their own decks around the configured netlists, and the three sequencer benches, which are command benches with no corner. Each bench instantiates bias_gm with its real mirror loads. The project adds the rows listed under Results: the bias current after start-up against the conducting operating point (a bias stuck at leakage would otherwise pass the start-up time), the MODE edges and window from the sequencer in co-simulation, the first slot of a group, the CTIA current and the noise target. Every bus in a bench is the whole 3 pF that the driving channel sees: the open gates of the group's other 47 channels as real devices (bus_load, less the channels that the bench simulates), and a cap_cmim of 2.41 pF for the rest at 1.5 V.
 
-signoff/sh_amp.toml (kind analog, with the locked corners repeated) judges the drawn core alone: DRC in the kit's deck, LVS, extraction and the open bus gate's capacitance (benches/bus_gate.sp). signoff/channel.toml gives sh_amp its layout, so every bench that holds it simulates the extracted core.
+Each drawn leaf has a configuration of kind analog, with the locked corners repeated, that judges it alone: DRC in the kit's deck, LVS, extraction, its LEF abstract and one row on the cell. signoff/sh_amp.toml holds the open bus gate's capacitance (benches/bus_gate.sp), signoff/ctia_amp.toml the open-loop gain over the output range (benches/ctia_gain.sp), signoff/tgate.toml the charge that the gate injects into a virtual ground (benches/tgate_charge.sp), and signoff/bias_gm.toml the start-up (benches/startup.sp). signoff/sh_amp.toml and signoff/ctia_amp.toml also judge the row of four copies in DRC and LVS, built by layout/row.py from spice/sh_amp_row.spice and spice/ctia_amp_row.spice. signoff/channel.toml gives every drawn leaf its layout and its merged extraction, so every bench simulates the extracted leaves.
 
 | Bench | What it runs |
 |---|---|
@@ -181,6 +206,8 @@ signoff/sh_amp.toml (kind analog, with the locked corners repeated) judges the d
 | channel | mode_seq in co-simulation, mode_drv, channels in slot 47 (group 0) and slot 268 (group 5), three lines with six pixel values |
 | channel_short | three sequencers in one Icarus image, a neighbour past the clamp in slot 47, judged channels in slot 48 (first of group 1) and slot 383 (longest hold, group 7 MODE falling 0.48 us before the auto-zero), with the droop printed |
 | bus_gate | sh_amp alone with SEL open, the capacitance at BUS from a 1 MHz .ac at 0.5, 1.5 and 2.5 V (signoff/sh_amp.toml) |
+| ctia_gain | ctia_amp alone, fed from a kit PMOS diode at 1 uA, its open-loop gain at outputs from 0.5 V to 2.5 V (signoff/ctia_amp.toml) |
+| tgate_charge | tgate alone, opened by real clock edges with its far side at 1.5 V through 1 kOhm, the charge left on a 2 pF virtual-ground node that the bench calibrates with a known charge (signoff/tgate.toml) |
 | model | one transient with settle's bus steps and one .ac of the loops, fitted by scripts/model_fit.tcl, then the model on the same steps in Icarus (model/settle_tb.sv) |
 | seq_tb | eight sequencers on one line clock, every group's window each cycle, every slot of groups 0 and 7 read through the model, line_start and reset inside windows |
 | seq_reset | mode_seq from unknown registers, and a reset at the rising edge and between the edges of every cycle of a line |
@@ -188,7 +215,7 @@ signoff/sh_amp.toml (kind analog, with the locked corners repeated) judges the d
 
 The whole-channel benches measure the input charge in the detector branches and compare the bus with VRST minus that charge over Cint, where Cint follows the kit's cap_carea at the corner (scripts/channel_error.tcl).
 
-A whole-channel run starts in the previous line at cycle 397, while the S&H tracks, so that it holds a defined value before line 0 without an idle line. A channel_short run covers 138 us and takes about 5 CPU minutes, because the analog pixel clock keeps the time step short.
+A whole-channel run starts in the previous line at cycle 397, while the S&H tracks, so that it holds a defined value before line 0 without an idle line. A channel_short run covers 138 us and takes about «CS_MIN» CPU minutes on the extracted leaves, because the analog pixel clock keeps the time step short.
 
 Four planted faults show that the checks catch a designer's slip. Each is a patch that signoff applies to a copy.
 
