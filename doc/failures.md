@@ -74,3 +74,4 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **cap_cmim clamped to 30 um.** The kit's generator limits w and l to 30 um and only says so in a message, so Cc and CB came out smaller than drawn. The script raises the generator's wmax and lmax, which keeps each as one device, and DRC passes.
 - **CTIA ramp refused after the first extraction.** The output fell 5.2 mV when the high limiter engaged at tt, against the 5 mV that the ramp check allows (2.8 mV on the schematic). NH carried 29 fF of wiring against its 2 fF estimate, because it ran from MRH to MAH across the cell. MRH, MDBH, MAH and MBH moved beside the pull-up row, and MOH became seven 2u fingers, which brought NH to 10.8 fF and the fall back to 2.8 mV at tt.
 - **The noise bench lost the CTIA input pair.** Magic does not keep instance names, so the extracted core had no xamp.xm1 for the 1/f part. The finger merge now names a merged group after the one schematic transistor that it matches.
+- **A gain error of 0.34% from the CTIA layout.** With every leaf extracted, channel_short read 10.6 mV at ff_hot against 6.8 mV in the first version, and the error moved with the sign of the output swing. The bottom plate of Cc (Metal5, on OUT) lay over the input pair's gates and coupled 6.7 fF from INN to OUT, in parallel with the 2 pF Cint. Cc was turned over, so its bottom plate is on CZ, which sits near X and hardly moves while the output ramps. INN now couples 1.7 fF to OUT.
