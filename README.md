@@ -2,7 +2,7 @@
 
 indsh is the column readout channel of an uncooled microbolometer focal-plane array on IHP SG13G2, built from sg13_hv devices on a single 3.3 V supply (3.0 V to 3.6 V, -40 C to 85 C). A CTIA integrates the difference between the active bolometer current and its blind reference on a 2 pF cap_cmim. A flip-around sample-and-hold stores the result and drives the shared 3 pF output bus in the channel's own slot.
 
-The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). It idles in a hold mode and enters a high-current mode only while its group of 48 channels owns the bus, which is 12% of a line. With the sh_current figures at tt («HOLD» uA and «HIGH» uA, «RUN»), the op-amp averages 0.88 x «HOLD» + 0.12 x «HIGH» = «AVG» uA over a line, against «HIGH» uA for an op-amp that stays in high-current mode.
+The S&H op-amp has digitally programmable output current (Toprak, "CMOS Readout Electronics for Microbolometer Type Infrared Detector Arrays", section 2.2.3). It idles in a hold mode and enters a high-current mode only while its group of 48 channels owns the bus, which is 12% of a line. With the sh_current figures at tt (9.98 uA and 351.0 uA, CI run at commit be0218b, extracted leaves), the op-amp averages 0.88 x 9.98 + 0.12 x 351.0 = 50.9 uA over a line, against 351.0 uA for an op-amp that stays in high-current mode.
 
 ```
  detector pair       +-----------+         +--------------+         +-------------+
@@ -20,26 +20,26 @@ Every leaf that the channel is built from is drawn in Magic at the 70 um channel
 
 ## Results
 
-The figures below come from one CI run («RUN»), which ended with SIGNOFF PASS for every configuration. Every bench uses the kit's models and the real bias_gm, and every drawn leaf is simulated as Magic extracts it (capacitance only, equal parallel fingers merged). The view column names the drawn cells of a bench as extracted, and mode_drv, where a bench holds it, as a schematic. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The model rows come from the real-number S&H model with parameters that its bench fitted to the extracted core at the same corner, and the sequencer rows from its RTL in Icarus and its routed netlist.
+The figures below come from one CI run (.ci/run on a clean clone at commit be0218b, empty HOME, 1450 s on 8 cores), which ended with SIGNOFF PASS for every configuration. Every bench uses the kit's models and the real bias_gm, and every drawn leaf is simulated as Magic extracts it (capacitance only, equal parallel fingers merged). The view column names the drawn cells of a bench as extracted, and mode_drv, where a bench holds it, as a schematic. `signoff run` judges every row at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives), and over the fixed-seed mismatch samples that the rows ask for (8 for the mode-cycle shift, 6 for channel_short). The model rows come from the real-number S&H model with parameters that its bench fitted to the extracted core at the same corner, and the sequencer rows from its RTL in Icarus and its routed netlist.
 
 | Row of the specification | Limit | tt | Worst in CI | View | Bench |
 |---|---|---|---|---|---|
-| Settling to 1 mV after a 2 V bus step | 120 ns, every corner | 42.8 ns | 58.1 ns, ss_cold | extracted core | settle |
-| Settling, stretch | 80 ns | 42.8 ns | 58.1 ns, ss_cold | extracted core | settle |
-| S&H op-amp current, hold mode | 12 uA, tt | 9.98 uA | tt only | extracted core | sh_current |
-| S&H op-amp current, high-current mode | 400 uA, tt | 351.1 uA | tt only | extracted core | sh_current |
-| Phase margin, high-current mode into the bus | 55 deg, every corner | 82.6 deg | 79.8 deg, ff_hot | extracted core | sh_loop |
-| Phase margin, hold mode (sampling and holding loops) | 55 deg, every corner | 72.9 deg | 72.5 deg, ff_hot | extracted core | sh_loop |
-| CTIA phase margin (reset and integrating loops) | 55 deg, every corner | 71.1 deg | 67.3 deg, ff_hot | schematic CTIA | ctia_loop |
-| Held-output shift over a mode cycle | 2 mV, every corner | 0.041 mV | 0.041 mV, tt | extracted core | mode_cycle |
-| The same over 8 mismatch samples | 2 mV, tt | | 0.052 mV, sample 4 | extracted core | mode_cycle |
-| CTIA integral nonlinearity over 2 V | 0.1%, every corner | 0.0049% | 0.0093%, ss_cold | schematic | ctia_ramp |
-| Channel output noise, estimated from .noise | 300 uV rms, tt | 256 uV | tt only | extracted core | noise |
-| Bias start-up after a 0.1 us or 100 us supply ramp | 10 us, every corner | 5.7 us | 6.6 us, ss_cold | schematic | startup |
-| Whole channel, three lines with the sequencer, slots 47 and 268 | 20 mV, tt | 4.2 mV | tt only | extracted core | channel |
-| Whole channel, first slot of group 1 after a saturated neighbour, and slot 383 | 20 mV, every corner | 4.3 mV | 6.8 mV, ff_hot | extracted core | channel_short |
-| The same over 6 mismatch samples | 20 mV, tt | | 7.9 mV, sample 1 | extracted core | channel_short |
-| Settling time of the model against the transistors, slower step | 10%, every corner | 0.33% | 1.96%, ss_cold | model against extracted core | model |
+| Settling to 1 mV after a 2 V bus step | 120 ns, every corner | 42.8 ns | 58.1 ns, ss_cold | extracted leaves | settle |
+| Settling, stretch | 80 ns | 42.8 ns | 58.1 ns, ss_cold | extracted leaves | settle |
+| S&H op-amp current, hold mode | 12 uA, tt | 9.98 uA | tt only | extracted leaves | sh_current |
+| S&H op-amp current, high-current mode | 400 uA, tt | 351.0 uA | tt only | extracted leaves | sh_current |
+| Phase margin, high-current mode into the bus | 55 deg, every corner | 82.5 deg | 79.6 deg, ff_hot | extracted leaves | sh_loop |
+| Phase margin, hold mode (sampling and holding loops) | 55 deg, every corner | 72.9 deg | 72.5 deg, ff_hot | extracted leaves | sh_loop |
+| CTIA phase margin (reset and integrating loops) | 55 deg, every corner | 70.0 deg | 66.3 deg, ff_hot | extracted leaves | ctia_loop |
+| Held-output shift over a mode cycle | 2 mV, every corner | 0.040 mV | 0.040 mV, tt | extracted leaves | mode_cycle |
+| The same over 8 mismatch samples | 2 mV, tt | | 0.059 mV, sample 6 | extracted leaves | mode_cycle |
+| CTIA integral nonlinearity over 2 V | 0.1%, every corner | 0.0028% | 0.0070%, ss_cold | extracted leaves | ctia_ramp |
+| Channel output noise, estimated from .noise | 300 uV rms, tt | 254 uV | tt only | extracted leaves | noise |
+| Bias start-up after a 0.1 us or 100 us supply ramp | 10 us, every corner | 5.7 us | 6.6 us, ss_cold | extracted bias | startup |
+| Whole channel, three lines with the sequencer, slots 47 and 268 | 20 mV, tt | 5.2 mV | tt only | extracted leaves, mode_drv schematic | channel |
+| Whole channel, first slot of group 1 after a saturated neighbour, and slot 383 | 20 mV, every corner | 5.5 mV | 8.2 mV, ff_hot | extracted leaves, mode_drv schematic | channel_short |
+| The same over 6 mismatch samples | 20 mV, tt | | 7.6 mV, sample 3 | extracted leaves, mode_drv schematic | channel_short |
+| Settling time of the model against the transistors, slower step | 10%, every corner | 0.13% | 2.46%, ss_cold | model against extracted leaves | model |
 | Sequencer bench around the model, failed checks | 0, tt | 0 | tt only | RTL and model | seq_tb |
 | Sequencer bench, checks made | at least 100, tt | 49396 | tt only | RTL and model | seq_tb |
 | Unknown outputs after power-up and after a reset at any point of a line | 0, tt | 0 | tt only | RTL | seq_reset |
@@ -49,7 +49,7 @@ The figures below come from one CI run («RUN»), which ended with SIGNOFF PASS 
 
 ## Running it
 
-Run the whole channel at typical, three lines with the sequencer in the loop, and print its error (about five minutes, with the simulated time printed every 50 pixel clocks):
+Run the whole channel at typical, three lines with the sequencer in the loop, and print its error. The run took 564 s in the CI run at commit be0218b, and `make sim` prints the simulated time every 50 pixel clocks while it runs:
 
 ```
 make sim BENCH=channel CORNER=tt
@@ -100,26 +100,30 @@ The project holds the plan's budgets and each drawn leaf to rows of its own, in 
 | Project row | Limit | tt | Worst in CI | Bench |
 |---|---|---|---|---|
 | First slot of a group against its later slots (VBP_SH recovery) | 0.5 mV, every corner | 0.25 mV | 0.39 mV, ff_hot | mode_cycle |
-| Open bus gate at BUS, worst of 0.5, 1.5 and 2.5 V | 40 fF, every corner | 11.1 fF | 11.4 fF, ss_cold | bus_gate (sh_amp alone, extracted) |
 | ctia_amp supply current with its limiters | 28 uA, tt | 26.6 uA | tt only | ctia_ramp |
-| Channel output noise target | 270 uV, tt | 256 uV | tt only | noise |
-| Bias current after the ramp against the conducting point | 3%, every corner | 7e-7% | 6e-4%, ss_cold | startup |
-| MODE and MODE_B edges into a group load of 5.1 pF | 10 ns, every corner | 2.4 ns | 3.2 ns, ss_cold | mode_drv |
-| MODE window from the sequencer in co-simulation | 0 errors | 0 | 0 | mode_drv |
+| Channel output noise target | 270 uV, tt | 254 uV | tt only | noise |
+| Bias current after the ramp against the conducting point | 3%, every corner | 2e-5% | 6e-4%, ss_cold | startup |
+| MODE and MODE_B edges into a group load of 5.1 pF | 10 ns, every corner | 2.4 ns | 3.2 ns, ss_cold | mode_drv (schematic) |
+| MODE window from the sequencer in co-simulation | 0 errors | 0 | 0 | mode_drv (schematic) |
+| ctia_amp open-loop gain, worst of outputs 0.5 V to 2.5 V | 80 dB or more, every corner | 105.6 dB | 87.1 dB, ff_hot | ctia_gain (ctia_amp alone, extracted) |
+| Open bus gate at BUS, worst of 0.5, 1.5 and 2.5 V | 40 fF, every corner | 11.1 fF | 11.4 fF, ss_cold | bus_gate (sh_amp alone, extracted) |
+| Charge that tgate injects into a virtual ground as it opens | 2 fC either way, every corner | +0.19 fC | +0.21 fC, ss_cold | tgate_charge (tgate alone, extracted) |
+| bias_gm start-up after a 0.1 us or 100 us ramp | 10 us, every corner | 5.7 us | 6.6 us, ss_cold | startup (bias_gm alone, extracted) |
+| bias_gm current after the ramp against the conducting point | 3%, every corner | 2e-5% | 6e-4%, ss_cold | startup (bias_gm alone, extracted) |
 
 Each drawn leaf passes the kit's DRC with no violation and matches its schematic in LVS in its own configuration of kind analog (signoff/ctia_amp.toml, signoff/sh_amp.toml, signoff/tgate.toml, signoff/bias_gm.toml), which also checks its LEF abstract. The two full-pitch cores are also judged as a row of four copies, the third mirrored, so that a shape that reaches the wrong edge fails DRC or LVS. The pictures are doc/ctia_amp_layout.png and doc/sh_amp_layout.png, made by `make plots`.
 
-In high-current mode the read-out sits below the held value by Toprak's equation 2.7 offset, which is independent of the input and is reversed when the op-amp returns to hold mode (mode_cycle, extracted core). offset_high_mv is -3.46 mV at tt, -2.44 mV at ss_cold and -4.85 mV at ff_hot, and spreads from -0.67 mV to -5.42 mV over the 8 mismatch samples at tt. The first slot of a group, read LEAD cycles after MODE rises, sits 0.12 mV to 0.39 mV further down. The slot-383 channel of channel_short loses 3.6 mV from its held value to its read-out at tt (5.0 mV at ff_hot), nearly all of it that offset, and less than 0.06 mV in hold mode.
+In high-current mode the read-out sits below the held value by Toprak's equation 2.7 offset, which is independent of the input and is reversed when the op-amp returns to hold mode (mode_cycle in the CI run at commit be0218b, extracted leaves). offset_high_mv is -3.46 mV at tt, -2.44 mV at ss_cold and -4.85 mV at ff_hot, and spreads from -2.76 mV to -5.12 mV over the 8 mismatch samples at tt. The first slot of a group, read LEAD cycles after MODE rises, sits 0.12 mV to 0.39 mV further down. The slot-383 channel of channel_short loses 3.6 mV from its held value to its read-out at tt (5.0 mV at ff_hot), nearly all of it that offset, and less than 0.04 mV in hold mode.
 
-The noise estimate at tt splits into the integration window 135 uV (1/f part 103 uV, white part 88 uV), CTIA reset 59 uV, CTIA wideband at sampling 87 uV, S&H sampling 125 uV and the S&H op-amp on the bus 142 uV. ngspice has no periodic noise analysis, so these are estimates from .noise with the phases weighted by hand.
+The noise estimate at tt in the same run splits into the integration window 134 uV (1/f part 102 uV, white part 87 uV), CTIA reset 58 uV, CTIA wideband at sampling 85 uV, S&H sampling 125 uV and the S&H op-amp on the bus 143 uV. ngspice has no periodic noise analysis, so these are estimates from .noise with the phases weighted by hand.
 
-Each block's shortest bench was also run once at the crossings of supply, temperature and process that the ranges allow (`make crossed`, configuration corners/crossed.toml, outside CI). Every row judged there was met, on the extracted core where a bench holds it. The table is doc/crossed_corners.md. The closest figures were first_slot at 0.32 mV (sf, 3.0 V, 85 C) and main_corners at 5.4 mV (ss, 3.6 V, 85 C). ctia_amp draws up to 30.6 uA at the hot crossings, against a budget that the project holds at tt only.
+Each block's shortest bench was also run once at the crossings of supply, temperature and process that the ranges allow (`make crossed`, configuration corners/crossed.toml, outside CI). That run was made before the CTIA, the gates and the bias were drawn, so it holds their schematics with estimated wire loads and the extracted S&H core. Every row judged there was met. The table is doc/crossed_corners.md. The closest figures were first_slot at 0.32 mV (sf, 3.0 V, 85 C) and main_corners at 5.4 mV (ss, 3.6 V, 85 C). ctia_amp draws up to 30.6 uA at the hot crossings, against a budget that the project holds at tt only.
 
 ## Blocks
 
 | Cell | Kind | Content |
 |---|---|---|
-| ctia_amp | xschem, drawn | two-stage Miller op-amp, PMOS input pair of 1000 um² each, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI, «CTIA_UA» uA at tt. Drawn by layout/ctia_amp.tcl, 70 um by 93 um |
+| ctia_amp | xschem, drawn | two-stage Miller op-amp, PMOS input pair of 1000 um² each, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI, 26.6 uA at tt. Drawn by layout/ctia_amp.tcl, 70 um by 93 um |
 | tgate | xschem, drawn | sg13_hv transmission gate, NMOS 1u/0.45u and PMOS 2u/0.4u, half-size dummies on both sides driven by the opposite phase. Drawn by layout/tgate.tcl, 7.94 um by 9.16 um |
 | sh_amp | xschem, drawn | two-mode Miller op-amp, PMOS pair at VCM, drain-side MODE switches in the tail and output-stage legs, bus transmission gate (NMOS 10u/0.45u, PMOS 20u/0.4u) without dummies. Drawn by layout/sh_amp.tcl, 70 um by 118.5 um |
 | bias_gm | xschem, drawn | constant-gm beta multiplier with start-up, one output branch for each op-amp at 1 uA. Its rppd resistor is 14 straight segments of 0.5u/19.08u in series, because Magic's generator draws no bends. Drawn by layout/bias_gm.tcl, 26.99 um by 23.72 um |
@@ -215,7 +219,7 @@ Each drawn leaf has a configuration of kind analog, with the locked corners repe
 
 The whole-channel benches measure the input charge in the detector branches and compare the bus with VRST minus that charge over Cint, where Cint follows the kit's cap_carea at the corner (scripts/channel_error.tcl).
 
-A whole-channel run starts in the previous line at cycle 397, while the S&H tracks, so that it holds a defined value before line 0 without an idle line. A channel_short run covers 138 us and takes about «CS_MIN» CPU minutes on the extracted leaves, because the analog pixel clock keeps the time step short.
+A whole-channel run starts in the previous line at cycle 397, while the S&H tracks, so that it holds a defined value before line 0 without an idle line. A channel_short run covers 138 us and took 7.7 to 10.9 minutes in the CI run at commit be0218b, on the extracted leaves, because the analog pixel clock keeps the time step short.
 
 Four planted faults show that the checks catch a designer's slip. Each is a patch that signoff applies to a copy.
 
