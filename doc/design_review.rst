@@ -235,7 +235,10 @@ Review of the first version as built
 The first version was read as netlists, layout script, benches and
 waveforms, run as copies of its own benches and tried from a fresh clone as a
 new user would. The drawn core was placed twice side by side in Magic and
-extracted.
+extracted. The statuses below come from the CI run at commit be0218b, in
+which every leaf but mode_drv is drawn and simulated extracted. The statuses
+of the tables above give the CI run at commit 380f8fe, in which only the S&H
+core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +262,7 @@ extracted.
        the third mirrored.
      - DRC and LVS of sh_amp_row and ctia_amp_row in signoff/sh_amp.toml and
        signoff/ctia_amp.toml
-     - STATUS_P1
+     - Fixed. sh_amp carries only VSS, INP and VDD across its side edges, and ctia_amp only VSS, VCLAMP_HI, INP, VCLAMP_LO and VDD. Both rows of four pass DRC and LVS against four instances in the CI run at commit be0218b. The tile's own row comes with the tile.
    * - P2
      - A truncated schematic passed. xschem's messages went to /dev/null, a
        half-written tgate netlist stayed in build/netlist, and a second make
@@ -271,7 +274,7 @@ extracted.
        deletes the target of any recipe that fails.
      - make test-netlist (truncates a copy of tgate.sch at 1400 bytes, and
        runs make with PDK_ROOT=/nokit)
-     - STATUS_P2
+     - Fixed. make test-netlist passes its 22 checks in the CI run at commit be0218b. xschem with -q prints nothing of its own on a broken schematic, so the rule prints xschem's exit status and the netlist check's finding.
    * - P3
      - The main job printed nothing for 184 s of its 191 s.
      - medium
@@ -279,7 +282,7 @@ extracted.
        make sim passes the run logs' progress lines through while signoff
        sim runs.
      - make sim BENCH=channel CORNER=tt
-     - STATUS_P3
+     - Fixed. make sim BENCH=channel CORNER=tt printed its progress every 10 s to 20 s of a 9 minute run, on a loaded machine.
    * - P4
      - The 0.2 um m2 wires and single vias that carry 280 uA to 350 uA in
        high-current mode were not checked against the kit's current density
@@ -290,7 +293,7 @@ extracted.
        layout script.
      - layout/sh_amp.tcl and layout/ctia_amp.tcl, the datasheet's layout
        section
-     - STATUS_P4
+     - Fixed in layout/sh_amp.tcl: two cuts at every joint of the high-mode paths, the MS2 legs 0.7 um wide and the OUT track fed from both ends. The CTIA output stage carries 14 uA at tt. The datasheet states the rule.
    * - P5
      - The line average of 50.9 uA leaves out the current surge at each MODE
        edge.
@@ -298,14 +301,14 @@ extracted.
      - The average is measured over a whole line from a transient, surges
        included.
      - line_average (project row)
-     - STATUS_P5
+     - Open. The datasheet's line average is still the static 50.8 uA and says that it leaves out the surges. The transient over a whole line comes with the groups of 8.
    * - P6
      - The extracted MODE and MODE_B loads are above the 92 fF a channel that
        the benches assume.
      - low
      - Group loads in the benches come from the extracted cells.
      - mode_drv with the group-of-8 load
-     - STATUS_P6
+     - Open. The benches still load MODE and MODE_B with 92 fF a channel. The group load from the extracted cells comes with the groups of 8 and the resized mode_drv.
    * - P7
      - The README put its two commands at lines 87 and 93, named no source or
        version for signoff and the other tools, and gave no FLOW_HOME
@@ -314,4 +317,4 @@ extracted.
      - The README opens with what the IP is, its diagram and results, then
        the two commands and the setup.
      - the README
-     - STATUS_P7
+     - Fixed. The README opens with the IP, its diagram and its results, then the two commands and a setup table with each tool's version and source and the defaults of PDK_ROOT, FLOW_HOME and PYTHON_EXE.

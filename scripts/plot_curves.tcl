@@ -517,7 +517,7 @@ proc corner_label {corner} {
 # closures and final levels follow the bench's own measurement.
 proc plot_settle {output arguments} {
     set files [corner_files $arguments]
-    plot::begin "Bus settling after a 2 V step into 3 pF (settle, extracted S&H core)" 640 500
+    plot::begin "Bus settling after a 2 V step into 3 pF (settle, extracted leaves)" 640 500
     plot::panel bus {78 40 620 220} {-10 130} {0.3 2.7} "" "v(bus) (V)"
     plot::panel error {78 250 620 440} {-10 130} {0.01 3000} "time from SEL closure (ns)" "|v(bus) - final| (mV)" log
     plot::hmarker error 1.0 "1 mV"
@@ -588,7 +588,7 @@ proc plot_mode_cycle {output arguments} {
         lappend modes $m
     }
     set colour [dict get $::plot::colours tt]
-    plot::begin "Held output over a mode cycle (mode_cycle, tt, extracted S&H core)" 640 460
+    plot::begin "Held output over a mode cycle (mode_cycle, tt, extracted leaves)" 640 460
     plot::panel out {78 40 620 270} {2 15.8} {-6 3} "" "v(OUT) - held level (mV)"
     plot::panel mode {78 300 620 400} {2 15.8} {-0.5 4} "time (us)" "MODE (V)"
     plot::curve out $xs $shifts $colour
@@ -629,7 +629,7 @@ proc plot_inl {output arguments} {
         dict set curves $corner [list $xs $residuals]
         lappend all {*}$residuals
     }
-    plot::begin "CTIA ramp against its best-fit line (ctia_ramp, schematic)" 640 400
+    plot::begin "CTIA ramp against its best-fit line (ctia_ramp, extracted leaves)" 640 400
     plot::panel inl {78 40 620 330} {0.4 2.6} [plot::nice_range $all 6] "fitted output (V)" "residual (uV)"
     set entries {}
     dict for {corner curve} $curves {

@@ -126,49 +126,49 @@ Figures from the CI run at commit be0218b (.ci/run on a clean clone with an empt
 
 ### Supply current in each mode
 
-The S&H op-amp draws 9.98 uA in hold mode and 351.1 uA in high-current mode at tt (sh_current in the CI run at commit 380f8fe, extracted core). The specification states both currents at tt only. The constant-gm bias moves every branch current with the corner by design.
+The S&H op-amp draws 9.98 uA in hold mode and 351.0 uA in high-current mode at tt (sh_current in the CI run at commit be0218b, extracted leaves). The specification states both currents at tt only. The constant-gm bias moves every branch current with the corner by design.
 
 MODE is high for 52 of the 434 cycles of a line, the 4-cycle lead and the group's 48 slots. Averaged over a line at tt, the op-amp therefore draws
 
-(382 x 9.98 uA + 52 x 351.1 uA) / 434 = 50.9 uA,
+(382 x 9.98 uA + 52 x 351.0 uA) / 434 = 50.8 uA,
 
-against 351.1 uA for an op-amp that stays in high-current mode. Counting the group's share of the slots alone (48 of 384, 0.875 x 9.98 uA + 0.125 x 351.1 uA = 52.6 uA) overstates the average slightly. The line also holds 50 cycles outside the slots, all in hold mode, which outweigh the 4-cycle lead. The CTIA op-amp draws 26.6 uA at tt with its output limiters (ctia_ramp, same CI run, schematic).
+against 351.0 uA for an op-amp that stays in high-current mode. Counting the group's share of the slots alone (48 of 384, 0.875 x 9.98 uA + 0.125 x 351.0 uA = 52.6 uA) overstates the average slightly. The line also holds 50 cycles outside the slots, all in hold mode, which outweigh the 4-cycle lead. This average is static. It leaves out the current surge at each MODE edge (1.7 mA at the edge, decaying over about 0.8 us), which a transient over a whole line has not yet measured. The CTIA op-amp draws 26.6 uA at tt with its output limiters (ctia_ramp, same CI run, extracted leaves).
 
 ### Read-out offset in high-current mode
 
-In high-current mode the read-out sits below the held value by an offset that does not depend on the input (Toprak, equation 2.7), and the op-amp returns to the held value when it goes back to hold mode. Figures from mode_cycle in the CI run at commit 380f8fe, extracted core:
+In high-current mode the read-out sits below the held value by an offset that does not depend on the input (Toprak, equation 2.7), and the op-amp returns to the held value when it goes back to hold mode. Figures from mode_cycle in the CI run at commit be0218b, extracted leaves:
 
 | Condition | offset_high_mv |
 |---|---|
 | tt | -3.46 mV |
 | ss_cold | -2.44 mV |
 | ff_hot | -4.85 mV |
-| 8 mismatch samples at tt | -0.67 mV to -5.42 mV |
+| 8 mismatch samples at tt | -2.76 mV to -5.12 mV |
 
-The shift of the held output after a whole mode cycle is 0.041 mV at worst over the corners and 0.052 mV over the 8 samples (limit 2 mV). The first slot of a group is read while VBP_SH still recovers from the MODE edge, and sits a further 0.12 mV to 0.39 mV down (first_slot, limit 0.5 mV). The slot-383 channel of channel_short loses 3.6 mV from its held value to its read-out at tt and 5.0 mV at ff_hot, nearly all of it this offset.
+The shift of the held output after a whole mode cycle is 0.040 mV at worst over the corners and 0.059 mV over the 8 samples (limit 2 mV). The first slot of a group is read while VBP_SH still recovers from the MODE edge, and sits a further 0.12 mV to 0.39 mV down (first_slot, limit 0.5 mV). The slot-383 channel of channel_short loses 3.6 mV from its held value to its read-out at tt and 5.0 mV at ff_hot, nearly all of it this offset.
 
 ### Noise
 
-ngspice has no periodic noise analysis, so the output noise is an estimate from .noise in each phase, weighted by the phase and combined by hand. The detector and reference resistors' own noise is excluded. Figures at tt from the noise bench in the CI run at commit 380f8fe, extracted core:
+ngspice has no periodic noise analysis, so the output noise is an estimate from .noise in each phase, weighted by the phase and combined by hand. The detector and reference resistors' own noise is excluded. Figures at tt from the noise bench in the CI run at commit be0218b, extracted leaves:
 
 | Part | Output noise |
 |---|---|
-| CTIA over the integration window | 135 uV rms (1/f part 103 uV, white part 88 uV) |
-| CTIA reset | 59 uV rms |
-| CTIA wideband noise at sampling | 87 uV rms |
+| CTIA over the integration window | 134 uV rms (1/f part 102 uV, white part 87 uV) |
+| CTIA reset | 58 uV rms |
+| CTIA wideband noise at sampling | 85 uV rms |
 | S&H sampling | 125 uV rms |
-| S&H op-amp on the bus | 142 uV rms |
-| Total | 256 uV rms |
+| S&H op-amp on the bus | 143 uV rms |
+| Total | 254 uV rms |
 
 The limit is 300 uV at tt, and the design target 270 uV.
 
 ### Start-up
 
-The bias starts from a discharged circuit with supply ramps of 0.1 us and 100 us at every corner (startup, schematic bias). The slowest start is 6.6 us after the end of the ramp, at ss_cold with the 0.1 us ramp (CI run at commit 380f8fe, limit 10 us). Both output branches then carry their conducting operating-point current within 6e-4%, so a bias stuck at leakage cannot pass.
+The bias starts from a discharged circuit with supply ramps of 0.1 us and 100 us at every corner (startup, extracted bias). The slowest start is 6.6 us after the end of the ramp, at ss_cold with the 0.1 us ramp (CI run at commit be0218b, limit 10 us). Both output branches then carry their conducting operating-point current within 6e-4%, so a bias stuck at leakage cannot pass.
 
 ### Crossed corners
 
-Each block's shortest bench was also run once at the crossings of process, supply and temperature that the ranges allow, with `make crossed` outside CI. Every row judged there was met, on the extracted core where a bench holds it. The closest figures were first_slot at 0.32 mV (sf, 3.0 V, 85 C) and the short whole-channel error at 5.4 mV (ss, 3.6 V, 85 C). ctia_amp draws up to 30.6 uA at the hot crossings, against a 28 uA budget that the project holds at tt only. The whole table is in the Crossed corners document.
+Each block's shortest bench was also run once at the crossings of process, supply and temperature that the ranges allow, with `make crossed` outside CI. That run was made before the CTIA, the gates and the bias were drawn, so it holds their schematics with estimated wire loads and the extracted S&H core. Every row judged there was met. The closest figures were first_slot at 0.32 mV (sf, 3.0 V, 85 C) and the short whole-channel error at 5.4 mV (ss, 3.6 V, 85 C). ctia_amp draws up to 30.6 uA at the hot crossings, against a 28 uA budget that the project holds at tt only. The whole table is in the Crossed corners document.
 
 ## Curves
 
@@ -176,15 +176,15 @@ The curves are drawn by `make plots`, which runs the benches through `signoff si
 
 ![Bus settling at each corner](settle.png)
 
-Bus settling in the settle runs of `make plots` (extracted core). The upper panel shows the bus around the rising and the falling 2 V step from the moment SEL closes, and the lower panel the error against the final value on a log scale with the 1 mV band. The rising step is the slower one at every corner. It settles in 42.8 ns at tt, 58.1 ns at ss_cold and 31.4 ns at ff_hot, as in the CI run at commit 380f8fe.
+Bus settling in the settle runs of `make plots` (extracted leaves). The upper panel shows the bus around the rising and the falling 2 V step from the moment SEL closes, and the lower panel the error against the final value on a log scale with the 1 mV band. The rising step is the slower one at every corner. It settles in 42.8 ns at tt, 58.1 ns at ss_cold and 31.4 ns at ff_hot, as in the CI run at commit be0218b.
 
 ![Held output over a mode cycle](mode_cycle.png)
 
-Held output over a mode cycle in the mode_cycle run of `make plots` at tt (extracted core). The output steps down by the high-current offset when MODE rises, and back when MODE falls. The spikes are the neighbour's slot and the channel's own slot on the bus, with the neighbour at the CTIA's high limit.
+Held output over a mode cycle in the mode_cycle run of `make plots` at tt (extracted leaves). The output steps down by the high-current offset when MODE rises, and back when MODE falls. The spikes are the neighbour's slot and the channel's own slot on the bus, with the neighbour at the CTIA's high limit.
 
 ![CTIA ramp residual against its best-fit line](ctia_inl.png)
 
-CTIA ramp at about 130 nA against its best-fit line over the first 2 V, in the ctia_ramp runs of `make plots` (schematic). The INL figure is the worst residual over 2 V, so 200 uV is 0.01%. It is set by the start of the ramp at tt and ss_cold and by a bow at ff_hot.
+CTIA ramp at about 130 nA against its best-fit line over the first 2 V, in the ctia_ramp runs of `make plots` (extracted leaves). The INL figure is the worst residual over 2 V, so 200 uV is 0.01%. It is set by the start of the ramp at tt and ss_cold and by a bow at ff_hot.
 
 ## Layout
 
@@ -219,7 +219,7 @@ You give the model its parameters in a file of `name value` lines named by the p
 
 ### Parameters and agreement
 
-The model bench (command bench `model`) fits the parameters at each corner from one transient and one .ac of the extracted S&H core with the schematic bias and gates. The transient repeats the settling bench's bus steps, so its settle_ns is the transistors' figure at that corner. The bench then runs the model on the same steps in Icarus and compares the settling times. The figures below are from the model bench runs of `make line` at commit dead03a. The CI run at commit 380f8fe gave the same settle_error_pct at each corner (model_settling in the electrical table).
+The model bench (command bench `model`) fits the parameters at each corner from one transient and one .ac of the S&H with its extracted core, gates and bias. The transient repeats the settling bench's bus steps, so its settle_ns is the transistors' figure at that corner. The bench then runs the model on the same steps in Icarus and compares the settling times. In the CI run at commit be0218b, with every leaf extracted, settle_error_pct was 0.13% at tt, 2.46% at ss_cold and 1.50% at ff_hot (the slower, rising step), and the falling step agreed within 4.2%. The table below is from the model bench runs of `make line` at commit dead03a, which held the schematic bias and gates.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -253,7 +253,7 @@ mode_seq is synthesisable SystemVerilog clocked by the pixel clock. Its window c
 
 | Check | Result | Run |
 |---|---|---|
-| seq_tb, self-checking bench around mode_seq and the model | 49396 checks, 0 failures | CI run at commit 380f8fe, RTL and model with model/sh_tt.params |
+| seq_tb, self-checking bench around mode_seq and the model | 49396 checks, 0 failures | CI run at commit be0218b, RTL and model with the parameters then in model/sh_tt.params, and the same again (signoff sim, seq_tb) after `make model-params` refitted them with every leaf extracted |
 | seq_reset, unknown hc after power-up and after a reset at the rising edge and between the edges of every cycle | 0 unknowns in 3.14 million checks, 868 resets | same |
 | seq_flow, routing violations | 0 (0 DRC, 0 antenna nets) | same |
 | seq_flow, worst slack at the slow corner (1.08 V, 125 C) | 0.531 ns (hold; setup 126.3 ns) | same |
