@@ -282,7 +282,7 @@ core was drawn.
        make sim passes the run logs' progress lines through while signoff
        sim runs.
      - make sim BENCH=channel CORNER=tt
-     - Fixed. make sim BENCH=channel CORNER=tt printed its progress every 10 s to 20 s of a 9 minute run, on a loaded machine.
+     - Fixed. scripts/watch_sim.tcl, which make sim runs, passed the channel bench's progress through every 10 s to 20 s at tt on a loaded machine.
    * - P4
      - The 0.2 um m2 wires and single vias that carry 280 uA to 350 uA in
        high-current mode were not checked against the kit's current density
