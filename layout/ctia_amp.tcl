@@ -110,21 +110,6 @@ proc taps {name ks y} {
     }
 }
 
-# drop cuts from Metal1 up to Metal3 with pads for the area rule
-proc stack13 {x y {m1 v}} {
-    via1 $x $y $m1
-    pad m2 $x $y 0.40 0.40
-    pad m3 $x $y 0.40 0.40
-    pad via2 $x $y 0.20 0.20
-}
-
-# drop a cut from Metal2 to Metal3 with pads for the area rule
-proc up23 {x y} {
-    pad m2 $x $y 0.40 0.40
-    pad m3 $x $y 0.40 0.40
-    pad via2 $x $y 0.20 0.20
-}
-
 # Rails
 # VSS and VDD cross both edges on Metal4, with Metal1 rails inside the edges
 # for the guard rings.

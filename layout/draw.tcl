@@ -40,13 +40,24 @@ proc via2 {x y} {
     pad via2 $x $y 0.20 0.20
 }
 
-# stack cuts from m2 up to m4, with pads large enough for the area rules
-proc stack24 {x y} {
+# drop a via2 cut with m2 and m3 pads large enough for the area rules
+proc up23 {x y} {
     pad m2 $x $y 0.40 0.40
     pad m3 $x $y 0.40 0.40
-    pad m4 $x $y 0.40 0.40
     pad via2 $x $y 0.20 0.20
+}
+
+# stack cuts from m2 up to m4
+proc stack24 {x y} {
+    up23 $x $y
+    pad m4 $x $y 0.40 0.40
     pad via3 $x $y 0.20 0.20
+}
+
+# stack cuts from m1 up to m3
+proc stack13 {x y {m1 v}} {
+    via1 $x $y $m1
+    up23 $x $y
 }
 
 # stack cuts from m1 up to m4
