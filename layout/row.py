@@ -35,7 +35,7 @@ step = int(round(pitch / layout.dbu))
 # place the copies, the third mirrored about its own vertical axis
 orientations = [db.Trans(0, 0), db.Trans(step, 0),
                 db.Trans(db.Trans.M90, 3 * step, 0), db.Trans(3 * step, 0)]
-for copy, trans in enumerate(orientations):
+for trans in orientations:
     row.insert(db.CellInstArray(leaf.cell_index(), trans))
 
 # copy the leaf's port labels onto the row, renamed for each copy
@@ -43,10 +43,9 @@ labelled = set()
 for layer in layout.layer_indexes():
     for shape in leaf.shapes(layer).each(db.Shapes.STexts):
         name = shape.text.string
-        for copy, trans in enumerate(orientations):
+        copies = orientations[:1] if name in shared else orientations
+        for copy, trans in enumerate(copies):
             label = name if name in shared else f"{name}_{copy}"
-            if name in shared and copy > 0:
-                continue
             if label not in shared and label not in own:
                 sys.exit(f"row: label {name} of {cell_name} is no port of {row_name}")
             text = shape.text.transformed(trans)
