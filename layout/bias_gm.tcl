@@ -35,12 +35,11 @@ set pmos_pitch 3.18
 set pmos_units {dummy M6 M3 M4 M8 dummy}
 foreach unit $pmos_units j {0 1 2 3 4 5} {
     set top [expr {$j == 5 ? 1 : 0}]
-    device pmos$j sg13_hv_pmos $pmos_x [expr {$pmos_y + $j * $pmos_pitch}] [list w 2 l 2 nf 1 m 1 \
-        guard 1 gtc $top topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
+    fet pmos$j sg13_hv_pmos $pmos_x [expr {$pmos_y + $j * $pmos_pitch}] 2 2 1 1 gtc $top
 }
 proc pmos_base {j} { return [expr {$::pmos_y + $j * $::pmos_pitch}] }
-set pmos_source [expr {$pmos_x + 0.51}]
-set pmos_drain [expr {$pmos_x + 2.89}]
+set pmos_source [strip_x pmos0 0]
+set pmos_drain [strip_x pmos0 1]
 
 foreach unit $pmos_units j {0 1 2 3 4 5} {
     set base [pmos_base $j]
@@ -62,8 +61,8 @@ stub VBP_CTIA $pmos_drain 6.5
 stub VBN $pmos_drain 8.7
 stub VBP_CORE $pmos_drain 13.0
 stub VBP_SH $pmos_drain 15.26
-set m3_gate_y [expr {[pmos_base 2] + 2.81}]
-via1 [expr {$pmos_x + 1.7}] $m3_gate_y h
+set m3_gate_y [gate_y pmos2 0 high]
+via1 [gate_x pmos2 0] $m3_gate_y h
 hwire m2 $m3_gate_y [expr {$pmos_x + 1.55}] $trunk(VBP_CORE)
 via2 $trunk(VBP_CORE) $m3_gate_y
 
@@ -77,20 +76,19 @@ set nmos_y 2.18
 set nmos_pitch 2.18
 set nmos_units {dummy M2 M2 M5 M1 M7 M2 M2 dummy}
 foreach unit $nmos_units k {0 1 2 3 4 5 6 7 8} {
-    device nmos$k sg13_hv_nmos $nmos_x [expr {$nmos_y + $k * $nmos_pitch}] {w 1 l 4 nf 1 m 1
-        guard 1 gbc 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0}
+    fet nmos$k sg13_hv_nmos $nmos_x [expr {$nmos_y + $k * $nmos_pitch}] 1 4 1 1 gbc 0
 }
 proc nmos_base {k} { return [expr {$::nmos_y + $k * $::nmos_pitch}] }
-set nmos_drain [expr {$nmos_x + 0.51}]
-set nmos_source [expr {$nmos_x + 4.89}]
-set nmos_right [expr {$nmos_x + 5.4}]
-set spine [expr {$nmos_x + 2.7}]
+set nmos_drain [strip_x nmos0 0]
+set nmos_source [strip_x nmos0 1]
+set nmos_right [lindex [ring nmos0] 2]
+set spine [gate_x nmos0 0]
 set degen_x [expr {$nmos_right + 0.35}]
 set nmos_drain_net {M1 VBN M2 VBP_CORE M5 VBP_CTIA M7 VBP_SH}
 
 foreach unit $nmos_units k {0 1 2 3 4 5 6 7 8} {
     set base [nmos_base $k]
-    set middle [expr {$base + 1.09}]
+    set middle [expr {([strip_low nmos$k 0] + [strip_high nmos$k 0]) / 2.0}]
     if {$unit eq "dummy"} {
         # tie both strips and the gate to the substrate ring
         rect m1 [expr {$nmos_x - 0.08}] [expr {$base + 0.8}] [expr {$nmos_x + 0.64}] [expr {$base + 1.38}]
@@ -101,7 +99,7 @@ foreach unit $nmos_units k {0 1 2 3 4 5 6 7 8} {
 
     # drain to its trunk, gate to the spine
     stub [dict get $nmos_drain_net $unit] $nmos_drain $middle
-    via1 $spine [expr {$base + 1.81}] h
+    via1 $spine [gate_y nmos$k 0 high] h
 
     # source to the ring, or to DEGEN for M2
     if {$unit eq "M2"} {
@@ -124,23 +122,21 @@ foreach unit $nmos_units k {0 1 2 3 4 5 6 7 8} {
 puts "bias_gm: start-up"
 set ms1_x $nmos_x
 set ms2_x [expr {$nmos_x + 2.4}]
-device ms1 sg13_hv_nmos $ms1_x 0 {w 1 l 1 nf 1 m 1 guard 1 grc 0 topc 1 botc 1
-    viasrc 0 viadrn 0 viagate 0}
-device ms2 sg13_hv_nmos $ms2_x 0 {w 1 l 1 nf 1 m 1 guard 1 topc 1 botc 1
-    viasrc 0 viadrn 0 viagate 0}
-stub VBP_CORE [expr {$ms1_x + 0.51}] 0.81
-stub VBN [expr {$ms1_x + 1.89}] 1.37
+fet ms1 sg13_hv_nmos $ms1_x 0 1 1 1 1 grc 0
+fet ms2 sg13_hv_nmos $ms2_x 0 1 1 1 1
+stub VBP_CORE [strip_x ms1 0] 0.81
+stub VBN [strip_x ms1 1] 1.37
 
 set kick_x [expr {$ms2_x + 0.9}]
-via1 [expr {$ms1_x + 1.2}] 0.37 h
-via1 [expr {$ms2_x + 0.51}] 0.81
-hwire m2 0.37 [expr {$ms1_x + 1.05}] [expr {$kick_x + 0.2}]
+via1 [gate_x ms1 0] [gate_y ms1 0 low] h
+via1 [strip_x ms2 0] 0.81
+hwire m2 [gate_y ms1 0 low] [expr {[gate_x ms1 0] - 0.15}] [expr {$kick_x + 0.2}]
 rect m2 [expr {$ms2_x + 0.36}] 0.17 [expr {$kick_x + 0.2}] 0.91
-stack24 $kick_x 0.37
+stack24 $kick_x [gate_y ms1 0 low]
 
 # MS2's gate to the spine, its source to the ring
-via1 [expr {$ms2_x + 1.2}] 1.81 h
-hwire m2 1.81 [expr {$spine - 0.1}] [expr {$ms2_x + 1.35}]
+via1 [gate_x ms2 0] [gate_y ms2 0 high] h
+hwire m2 [gate_y ms2 0 high] [expr {$spine - 0.1}] [expr {[gate_x ms2 0] + 0.15}]
 rect m1 [expr {$ms2_x + 1.76}] 0.8 [expr {$ms2_x + 2.48}] 1.38
 
 # run the VBN spine and the trunks
@@ -158,21 +154,20 @@ vwire m3 $trunk(VBP_CORE) 0.66 18.68
 puts "bias_gm: R1"
 set r1_x $nmos_right
 set r1_y 0.0
-device r1 rppd $r1_x $r1_y {w 0.5 l 19.08 nx 14 bar 0 glc 0}
-proc segment {k} { return [expr {$::r1_x + 0.81 + 0.98 * $k}] }
-set head_low [expr {$r1_y + 0.75}]
-set head_high [expr {$r1_y + 20.31}]
+resistor r1 $r1_x $r1_y 0.5 19.08 14 glc 0
+set head_low [head_y r1 low]
+set head_high [head_y r1 high]
 for {set k 0} {$k < 13} {incr k} {
     set y [expr {$k % 2 == 0 ? $head_low : $head_high}]
-    hwire m2 $y [expr {[segment $k] - 0.18}] [expr {[segment [expr {$k + 1}]] + 0.18}] 0.37
+    hwire m2 $y [expr {[head_x r1 $k] - 0.18}] [expr {[head_x r1 [expr {$k + 1}]] + 0.18}] 0.37
 }
 
 # DEGEN from the M2 sources to the first segment, the last one to the ring
 vwire m3 $degen_x [expr {[nmos_base 1] + 0.94}] [expr {$head_high + 0.15}]
 via2 $degen_x $head_high
-hwire m2 $head_high $degen_x [segment 0] 0.37
-rect m1 [expr {[segment 13] - 0.23}] [expr {$head_high + 0.1}] [expr {[segment 13] + 0.23}] [expr {$r1_y + 21.14}]
-pad m2 [segment 13] $head_high 0.4 0.4
+hwire m2 $head_high $degen_x [head_x r1 0] 0.37
+rect m1 [expr {[head_x r1 13] - 0.23}] [expr {$head_high + 0.1}] [expr {[head_x r1 13] + 0.23}] [expr {$r1_y + 21.14}]
+pad m2 [head_x r1 13] $head_high 0.4 0.4
 
 # CS
 # The start-up capacitor lies over R1. Both plates leave the MIM before they

@@ -21,50 +21,16 @@ set cell_height 93.0
 # M7 has its own cut, which leaves more than 20 times margin at 85 C.
 set out_width 0.3
 
-# place a transistor and keep its geometry
-proc fet {name type x y w l nf m} {
-    device $name $type $x $y [list w $w l $l nf $nf m $m conn_gates 0 topc 1 botc 1 \
-        guard 1 viasrc 0 viadrn 0 viagate 0]
-    set ::fet($name) [dict create x $x y $y w $w l $l nf $nf m $m \
-        pitch [expr {$l + 0.38}] row [expr {$w + 0.92}]]
-}
-proc fget {name key} { return [dict get $::fet($name) $key] }
-
-# strip k and gate f centers along x
-proc sx {name k} { return [expr {[fget $name x] + 0.51 + [fget $name pitch] * $k}] }
-proc gx {name f} { return [expr {[fget $name x] + 0.70 + [fget $name l] / 2.0 + [fget $name pitch] * $f}] }
-
-# gate contact centers of row r, below and above the channel
-proc gy {name r side} {
-    set base [expr {[fget $name y] + $r * [fget $name row]}]
-    if {$side eq "low"} {
-        return [expr {$base + 0.37}]
-    }
-    return [expr {$base + [fget $name w] + 0.81}]
-}
-
-# ends of the source and drain strips of row r
-proc strip_low {name r} { return [expr {[fget $name y] + $r * [fget $name row] + 0.66}] }
-proc strip_high {name r} { return [expr {[fget $name y] + $r * [fget $name row] + [fget $name w] + 0.52}] }
-
-# guard ring center lines
-proc ring {name} {
-    set x [fget $name x]
-    set y [fget $name y]
-    return [list $x $y [expr {$x + [fget $name nf] * [fget $name pitch] + 1.02}] \
-        [expr {$y + [fget $name m] * [fget $name row] + 0.26}]]
-}
-
 # half height of a gate contact pad, widened for the metal area rule
-proc pad_half {name} { return [expr {[fget $name l] < 1 ? 0.10 : 0.08}] }
+proc pad_half {name} { return [expr {[geometry $name l] < 1 ? 0.10 : 0.08}] }
 
 # join the gate contacts of fingers f1 to f2 with Metal1, out to x_end if given
 proc gate_bar {name r side f1 f2 {x_end {}}} {
-    set half_l [expr {[fget $name l] / 2.0 - 0.02}]
+    set half_l [expr {[geometry $name l] / 2.0 - 0.02}]
     set half_h [pad_half $name]
-    set y [gy $name $r $side]
-    set x1 [expr {[gx $name $f1] - $half_l}]
-    set x2 [expr {[gx $name $f2] + $half_l}]
+    set y [gate_y $name $r $side]
+    set x1 [expr {[gate_x $name $f1] - $half_l}]
+    set x2 [expr {[gate_x $name $f2] + $half_l}]
     if {$x_end ne ""} {
         set x1 [expr {min($x1, $x_end - 0.13)}]
         set x2 [expr {max($x2, $x_end + 0.13)}]
@@ -72,42 +38,21 @@ proc gate_bar {name r side f1 f2 {x_end {}}} {
     rect m1 $x1 [expr {$y - $half_h}] $x2 [expr {$y + $half_h}]
 }
 
-# widen every gate contact of a short device for the Metal1 area rule
-proc gate_pads {name} {
-    if {[fget $name l] >= 1} {
-        return
-    }
-    for {set r 0} {$r < [fget $name m]} {incr r} {
-        for {set f 0} {$f < [fget $name nf]} {incr f} {
-            foreach side {low high} {
-                pad m1 [gx $name $f] [gy $name $r $side] 0.46 0.20
-            }
-        }
-    }
-}
-
 # join strip k of row r to the gate contact row beside its end
 proc jog {name r k side} {
-    set x [sx $name $k]
+    set x [strip_x $name $k]
     set half_h [pad_half $name]
     if {$side eq "low"} {
-        rect m1 [expr {$x - 0.13}] [expr {[gy $name $r low] - $half_h}] [expr {$x + 0.13}] [expr {[strip_low $name $r] + 0.05}]
+        rect m1 [expr {$x - 0.13}] [expr {[gate_y $name $r low] - $half_h}] [expr {$x + 0.13}] [expr {[strip_low $name $r] + 0.05}]
     } else {
-        rect m1 [expr {$x - 0.13}] [expr {[strip_high $name $r] - 0.05}] [expr {$x + 0.13}] [expr {[gy $name $r high] + $half_h}]
+        rect m1 [expr {$x - 0.13}] [expr {[strip_high $name $r] - 0.05}] [expr {$x + 0.13}] [expr {[gate_y $name $r high] + $half_h}]
     }
 }
 
 # tie an end dummy's gate to its outer strip
 proc tie_dummy {name r side f k} {
-    gate_bar $name $r $side $f $f [sx $name $k]
+    gate_bar $name $r $side $f $f [strip_x $name $k]
     jog $name $r $k $side
-}
-
-# drop a via1 on each listed strip at height y
-proc taps {name ks y} {
-    foreach k $ks {
-        via1 [sx $name $k] $y
-    }
 }
 
 # Rails
@@ -145,25 +90,25 @@ puts "ctia_amp: mirror"
 fet quad sg13_hv_nmos 1.5 3.5 3 21 2 2
 
 # join every gate to the D3 strips between the rows
-set bar_low [expr {[gy quad 0 high] - 0.08}]
-set bar_high [expr {[gy quad 1 low] + 0.08}]
-rect m1 [expr {[sx quad 0] - 0.13}] $bar_low [expr {[sx quad 2] + 0.13}] $bar_high
+set bar_low [expr {[gate_y quad 0 high] - 0.08}]
+set bar_high [expr {[gate_y quad 1 low] + 0.08}]
+rect m1 [expr {[strip_x quad 0] - 0.13}] $bar_low [expr {[strip_x quad 2] + 0.13}] $bar_high
 jog quad 0 0 high
 jog quad 1 2 low
 
 # take VSS from the middle strips down to the rail
-stack13 [sx quad 1] 4.6
-stack13 [sx quad 1] 10.6
-vwire m3 [sx quad 1] $vss_y 10.8 0.4
-via3 [sx quad 1] $vss_y
+stack13 [strip_x quad 1] 4.6
+stack13 [strip_x quad 1] 10.6
+vwire m3 [strip_x quad 1] $vss_y 10.8 0.4
+via3 [strip_x quad 1] $vss_y
 
 # take X out to its trunk on the right, D3 from the gate bar
 set trunk(D3) 45.7
 set trunk(X) 46.3
-via1 [sx quad 2] 5.5
-via1 [sx quad 0] 9.5
-hwire m2 5.5 [expr {[sx quad 2] - 0.15}] [expr {$trunk(X) + 0.15}]
-hwire m2 9.5 [expr {[sx quad 0] - 0.15}] [expr {$trunk(X) + 0.15}]
+via1 [strip_x quad 2] 5.5
+via1 [strip_x quad 0] 9.5
+hwire m2 5.5 [expr {[strip_x quad 2] - 0.15}] [expr {$trunk(X) + 0.15}]
+hwire m2 9.5 [expr {[strip_x quad 0] - 0.15}] [expr {$trunk(X) + 0.15}]
 via2 $trunk(X) 5.5
 via2 $trunk(X) 9.5
 via1 44.0 7.55 h
@@ -178,36 +123,36 @@ gate_bar m6 0 high 1 8
 tie_dummy m6 0 low 0 0
 tie_dummy m6 0 low 9 10
 taps m6 {0 1 3 5 7 9 10} 14.5
-hwire m2 14.5 1.35 [expr {[sx m6 10] + 0.15}]
+hwire m2 14.5 1.35 [expr {[strip_x m6 10] + 0.15}]
 via1 1.5 14.5
 set trunk(OUT) 27.3
 taps m6 {2 4 6 8} 22.5
-hwire m2 22.5 [expr {[sx m6 2] - 0.15}] [expr {$trunk(OUT) + 0.2}] $out_width
+hwire m2 22.5 [expr {[strip_x m6 2] - 0.15}] [expr {$trunk(OUT) + 0.2}] $out_width
 up23 $trunk(OUT) 22.5
-via1 20.0 [gy m6 0 high] h
-hwire m2 [gy m6 0 high] 19.85 [expr {$trunk(X) + 0.15}]
-via2 $trunk(X) [gy m6 0 high]
+via1 20.0 [gate_y m6 0 high] h
+hwire m2 [gate_y m6 0 high] 19.85 [expr {$trunk(X) + 0.15}]
+via2 $trunk(X) [gate_y m6 0 high]
 
 # Low limiter pull-down
 # The diode MDL, then MOL (14 fingers), in one row of 1u/0.5u fingers on NL.
 puts "ctia_amp: low limiter"
 fet ns sg13_hv_nmos 47.5 3.5 1 0.5 15 1
 gate_pads ns
-gate_bar ns 0 high 0 14 [sx ns 0]
+gate_bar ns 0 high 0 14 [strip_x ns 0]
 jog ns 0 0 high
 lassign [ring ns] - - ns_right
 taps ns {1 3 5 7 9 11 13 15} 4.35
-hwire m2 4.35 [expr {[sx ns 1] - 0.15}] [expr {$ns_right + 0.15}]
+hwire m2 4.35 [expr {[strip_x ns 1] - 0.15}] [expr {$ns_right + 0.15}]
 via1 $ns_right 4.35
 taps ns {2 4 6 8 10 12 14} 4.85
-hwire m2 4.85 [expr {$trunk(X) - 0.15}] [expr {[sx ns 14] + 0.15}]
+hwire m2 4.85 [expr {$trunk(X) - 0.15}] [expr {[strip_x ns 14] + 0.15}]
 via2 $trunk(X) 4.85
 
 # MTH, MNB, MDBL and MRL in two rows of 1u/2u fingers
 # Row 0 holds a dummy, MTH x4 and MNB, row 1 a dummy, MDBL x2, two dummies
 # and MRL. Every dummy sits between VSS strips.
 fet nl2 sg13_hv_nmos 47.5 7.5 1 2 6 2
-gate_bar nl2 0 high 1 5 [sx nl2 6]
+gate_bar nl2 0 high 1 5 [strip_x nl2 6]
 jog nl2 0 6 high
 gate_bar nl2 1 low 1 2
 jog nl2 1 2 low
@@ -216,37 +161,37 @@ tie_dummy nl2 1 low 0 0
 gate_bar nl2 1 low 3 4
 jog nl2 1 4 low
 taps nl2 {0 1 3 5} 8.35
-hwire m2 8.35 47.35 [expr {[sx nl2 5] + 0.15}]
+hwire m2 8.35 47.35 [expr {[strip_x nl2 5] + 0.15}]
 via1 47.5 8.35
 taps nl2 {0 1 3 4 5} 10.3
-hwire m2 10.3 47.35 [expr {[sx nl2 5] + 0.15}]
+hwire m2 10.3 47.35 [expr {[strip_x nl2 5] + 0.15}]
 via1 47.5 10.3
 
 # TH takes MTH's drains up its riser to MAH and MBH
 set riser(TH) 56.3
 taps nl2 {2 4} 8.8
-hwire m2 8.8 [expr {[sx nl2 2] - 0.15}] [expr {[sx nl2 4] + 0.15}]
+hwire m2 8.8 [expr {[strip_x nl2 2] - 0.15}] [expr {[strip_x nl2 4] + 0.15}]
 via2 $riser(TH) 8.8
 
 # NL joins MAL, MRL and the gates of MOL and MDL
 set riser(NL) 62.9
-via1 [sx nl2 6] 10.75
-hwire m2 10.75 [expr {[sx nl2 6] - 0.15}] [expr {$riser(NL) + 0.15}]
+via1 [strip_x nl2 6] 10.75
+hwire m2 10.75 [expr {[strip_x nl2 6] - 0.15}] [expr {$riser(NL) + 0.15}]
 via2 $riser(NL) 10.75
-via1 60.5 [gy ns 0 high] h
-hwire m2 [gy ns 0 high] 60.35 [expr {$riser(NL) + 0.15}]
-via2 $riser(NL) [gy ns 0 high]
+via1 60.5 [gate_y ns 0 high] h
+hwire m2 [gate_y ns 0 high] 60.35 [expr {$riser(NL) + 0.15}]
+via2 $riser(NL) [gate_y ns 0 high]
 
 # NB from the gate bar of row 0, DBL from that of row 1
 set riser(NB) 57.0
 set riser(DBL) 54.5
-via1 $riser(NB) [gy nl2 0 high] h
-up23 $riser(NB) [gy nl2 0 high]
-via1 $riser(DBL) [gy nl2 1 low] h
-up23 $riser(DBL) [gy nl2 1 low]
-via1 [gx nl2 5] [gy nl2 1 high] h
-hwire m2 [gy nl2 1 high] [expr {$riser(DBL) - 0.15}] [expr {[gx nl2 5] + 0.15}]
-via2 $riser(DBL) [gy nl2 1 high]
+via1 $riser(NB) [gate_y nl2 0 high] h
+up23 $riser(NB) [gate_y nl2 0 high]
+via1 $riser(DBL) [gate_y nl2 1 low] h
+up23 $riser(DBL) [gate_y nl2 1 low]
+via1 [gate_x nl2 5] [gate_y nl2 1 high] h
+hwire m2 [gate_y nl2 1 high] [expr {$riser(DBL) - 0.15}] [expr {[gate_x nl2 5] + 0.15}]
+via2 $riser(DBL) [gate_y nl2 1 high]
 
 # tie the NMOS guard rings to each other and to the VSS rail
 foreach x {3.0 30.0 48.0} {
@@ -266,26 +211,26 @@ fet mdh sg13_hv_pmos 37.5 15.0 1 0.5 1 1
 gate_pads moh
 gate_pads mdh
 gate_bar moh 0 high 0 6
-gate_bar mdh 0 high 0 0 [sx mdh 1]
+gate_bar mdh 0 high 0 0 [strip_x mdh 1]
 jog mdh 0 1 high
 taps moh {0 2 4 6} 15.9
-via1 [sx mdh 0] 15.9
+via1 [strip_x mdh 0] 15.9
 via1 29.0 15.9
-hwire m2 15.9 28.85 [expr {[sx mdh 0] + 0.15}]
+hwire m2 15.9 28.85 [expr {[strip_x mdh 0] + 0.15}]
 taps moh {1 3 5 7} 16.4
-hwire m2 16.4 [expr {[sx moh 1] - 0.15}] [expr {$trunk(X) + 0.15}]
+hwire m2 16.4 [expr {[strip_x moh 1] - 0.15}] [expr {$trunk(X) + 0.15}]
 via2 $trunk(X) 16.4
 
 # NH leaves both gate bars above the rows
 set nh_route 18.5
 set nh_y 16.81
-via1 [gx moh 3] [gy moh 0 high] h
-vwire m2 [gx moh 3] [gy moh 0 high] $nh_route
-via1 [gx mdh 0] [gy mdh 0 high] h
+via1 [gate_x moh 3] [gate_y moh 0 high] h
+vwire m2 [gate_x moh 3] [gate_y moh 0 high] $nh_route
+via1 [gate_x mdh 0] [gate_y mdh 0 high] h
 
 # square off the via pad, which would leave a notch under the gate bar
-rect m1 [expr {[gx mdh 0] - 0.15}] [expr {[gy mdh 0 high] - 0.105}] [expr {[sx mdh 1] + 0.13}] [expr {[gy mdh 0 high] + 0.105}]
-vwire m2 [gx mdh 0] [gy mdh 0 high] $nh_route
+rect m1 [expr {[gate_x mdh 0] - 0.15}] [expr {[gate_y mdh 0 high] - 0.105}] [expr {[strip_x mdh 1] + 0.13}] [expr {[gate_y mdh 0 high] + 0.105}]
+vwire m2 [gate_x mdh 0] [gate_y mdh 0 high] $nh_route
 
 # MDBH and MRH beside the pull-up row
 # MDBH x2 around the DBH strip, then MRH with NH on the right end, next to
@@ -294,7 +239,7 @@ fet mrh sg13_hv_pmos 47.2 14.5 2 2 3 1
 gate_bar mrh 0 low 0 2
 jog mrh 0 1 low
 taps mrh {0 2} 15.5
-hwire m2 15.5 47.05 [expr {[sx mrh 2] + 0.15}]
+hwire m2 15.5 47.05 [expr {[strip_x mrh 2] + 0.15}]
 via1 47.2 15.5
 
 # High limiter pair
@@ -305,37 +250,37 @@ fet mbh sg13_hv_nmos 57.6 19.0 3.8 1 1 1
 gate_bar mah 0 high 0 1
 
 # NH joins MOH, MDH, MRH and both MAH drains
-hwire m2 $nh_route [expr {[gx moh 3] - 0.1}] [expr {[sx mrh 3] + 0.1}]
-vwire m2 [sx mrh 3] $nh_y $nh_route
-via1 [sx mrh 3] $nh_y
+hwire m2 $nh_route [expr {[gate_x moh 3] - 0.1}] [expr {[strip_x mrh 3] + 0.1}]
+vwire m2 [strip_x mrh 3] $nh_y $nh_route
+via1 [strip_x mrh 3] $nh_y
 taps mah {0 2} $nh_y
-hwire m2 $nh_y [expr {[sx mrh 3] - 0.15}] [expr {[sx mah 2] + 0.15}]
+hwire m2 $nh_y [expr {[strip_x mrh 3] - 0.15}] [expr {[strip_x mah 2] + 0.15}]
 
 # TH to the MAH and MBH sources
 set th_mah 15.0
 set th_mbh 20.0
-via1 [sx mah 1] $th_mah
-hwire m2 $th_mah [expr {$riser(TH) - 0.15}] [expr {[sx mah 1] + 0.15}]
+via1 [strip_x mah 1] $th_mah
+hwire m2 $th_mah [expr {$riser(TH) - 0.15}] [expr {[strip_x mah 1] + 0.15}]
 via2 $riser(TH) $th_mah
-via1 [sx mbh 0] $th_mbh
-hwire m2 $th_mbh [expr {$riser(TH) - 0.15}] [expr {[sx mbh 0] + 0.15}]
+via1 [strip_x mbh 0] $th_mbh
+hwire m2 $th_mbh [expr {$riser(TH) - 0.15}] [expr {[strip_x mbh 0] + 0.15}]
 via2 $riser(TH) $th_mbh
 vwire m3 $riser(TH) 8.65 [expr {$th_mbh + 0.15}]
 
 # DBH from the MBH drain to the MDBH diode
 set dbh_y 22.0
-set riser(DBH) [sx mrh 1]
+set riser(DBH) [strip_x mrh 1]
 stack13 $riser(DBH) 16.25
 vwire m3 $riser(DBH) 16.25 $dbh_y
-via1 [sx mbh 1] $dbh_y
-hwire m2 $dbh_y [expr {$riser(DBH) - 0.15}] [expr {[sx mbh 1] + 0.15}]
+via1 [strip_x mbh 1] $dbh_y
+hwire m2 $dbh_y [expr {$riser(DBH) - 0.15}] [expr {[strip_x mbh 1] + 0.15}]
 via2 $riser(DBH) $dbh_y
 
 # VCLAMP_HI down to the MBH gate
-via1 [gx mbh 0] [gy mbh 0 low] h
-up23 [gx mbh 0] [gy mbh 0 low]
-vwire m3 [gx mbh 0] $line_y(VCLAMP_HI) [gy mbh 0 low]
-via3 [gx mbh 0] $line_y(VCLAMP_HI)
+via1 [gate_x mbh 0] [gate_y mbh 0 low] h
+up23 [gate_x mbh 0] [gate_y mbh 0 low]
+vwire m3 [gate_x mbh 0] $line_y(VCLAMP_HI) [gate_y mbh 0 low]
+via3 [gate_x mbh 0] $line_y(VCLAMP_HI)
 
 # tie the MAH and MBH rings to the NMOS rings below
 vwire m1 58.6 11.5 13.1 0.3
@@ -358,8 +303,8 @@ set pair_track(0) [dict create TAIL 29.0 X 29.6 D3 30.2]
 set pair_track(1) [dict create TAIL 78.8 X 78.2 D3 77.6]
 set trunk(TAIL) 10.0
 set trunk(INP) 0.9
-set inn_low [expr {[gy pair0 0 high] - 0.1}]
-set inn_high [expr {[gy pair1 0 low] + 0.1}]
+set inn_low [expr {[gate_y pair0 0 high] - 0.1}]
+set inn_high [expr {[gate_y pair1 0 low] + 0.1}]
 
 for {set r 0} {$r < 2} {incr r} {
     set name pair$r
@@ -386,13 +331,13 @@ for {set r 0} {$r < 2} {incr r} {
     }
     set y [dict get $tracks TAIL]
     taps $name $sources $y
-    hwire m2 $y [expr {[sx $name 0] - 0.15}] [expr {[sx $name 22] + 0.15}]
+    hwire m2 $y [expr {[strip_x $name 0] - 0.15}] [expr {[strip_x $name 22] + 0.15}]
     via2 $trunk(TAIL) $y
     dict for {net ks} $drains {
         set y [dict get $tracks $net]
         taps $name $ks $y
-        set x1 [expr {min([sx $name [lindex $ks 0]], $trunk($net)) - 0.15}]
-        set x2 [expr {max([sx $name [lindex $ks end]], $trunk($net)) + 0.15}]
+        set x1 [expr {min([strip_x $name [lindex $ks 0]], $trunk($net)) - 0.15}]
+        set x2 [expr {max([strip_x $name [lindex $ks end]], $trunk($net)) + 0.15}]
         hwire m2 $y $x1 $x2
         via2 $trunk($net) $y
     }
@@ -401,21 +346,21 @@ for {set r 0} {$r < 2} {incr r} {
     set inp_side [expr {$r == 0 ? "low" : "high"}]
     set inn_side [expr {$r == 0 ? "high" : "low"}]
     foreach f $inp_gates {
-        via1 [gx $name $f] [gy $name 0 $inp_side] h
+        via1 [gate_x $name $f] [gate_y $name 0 $inp_side] h
     }
     foreach f $inn_gates {
-        via1 [gx $name $f] [gy $name 0 $inn_side] h
+        via1 [gate_x $name $f] [gate_y $name 0 $inn_side] h
     }
-    set y [gy $name 0 $inp_side]
-    hwire m2 $y [expr {$trunk(INP) - 0.15}] [expr {[gx $name [lindex [lsort -integer $inp_gates] end]] + 0.15}]
+    set y [gate_y $name 0 $inp_side]
+    hwire m2 $y [expr {$trunk(INP) - 0.15}] [expr {[gate_x $name [lindex [lsort -integer $inp_gates] end]] + 0.15}]
     via2 $trunk(INP) $y
 
     # tie the end dummies to the outer strips
     tie_dummy $name 0 $inp_side 0 0
     tie_dummy $name 0 $inp_side 21 22
 }
-rect m2 [expr {[gx pair0 1] - 0.15}] $inn_low [expr {[gx pair0 20] + 0.15}] $inn_high
-vwire m3 $trunk(INP) [expr {[gy pair0 0 low] - 0.15}] [expr {[gy pair1 0 high] + 0.15}]
+rect m2 [expr {[gate_x pair0 1] - 0.15}] $inn_low [expr {[gate_x pair0 20] + 0.15}] $inn_high
+vwire m3 $trunk(INP) [expr {[gate_y pair0 0 low] - 0.15}] [expr {[gate_y pair1 0 high] + 0.15}]
 via3 $trunk(INP) $line_y(INP)
 
 # join the rings of both rows
@@ -443,46 +388,46 @@ set riser(OUT_LO) 60.0
 
 # MAL: gates on OUT, drains on NL, source and ring on TL
 gate_bar mal 0 low 0 1
-via1 $riser(OUT_LO) [gy mal 0 low] h
-up23 $riser(OUT_LO) [gy mal 0 low]
+via1 $riser(OUT_LO) [gate_y mal 0 low] h
+up23 $riser(OUT_LO) [gate_y mal 0 low]
 taps mal {0 2} 35.5
-hwire m2 35.5 [expr {[sx mal 0] - 0.15}] [expr {$riser(NL) + 0.15}]
+hwire m2 35.5 [expr {[strip_x mal 0] - 0.15}] [expr {$riser(NL) + 0.15}]
 via2 $riser(NL) 35.5
-vwire m3 $riser(NL) [expr {[gy ns 0 high] - 0.15}] 35.65
-via1 [sx mal 1] 30.0
+vwire m3 $riser(NL) [expr {[gate_y ns 0 high] - 0.15}] 35.65
+via1 [strip_x mal 1] 30.0
 via1 58.8 30.0
-hwire m2 30.0 [expr {$riser(TL) - 0.15}] [expr {[sx mal 1] + 0.15}]
+hwire m2 30.0 [expr {$riser(TL) - 0.15}] [expr {[strip_x mal 1] + 0.15}]
 via2 $riser(TL) 30.0
 
 # MBL: gate on VCLAMP_LO, drain on DBL, source and ring on TL
-via1 [gx mbl 0] [gy mbl 0 low] h
-up23 [gx mbl 0] [gy mbl 0 low]
-vwire m3 [gx mbl 0] [gy mbl 0 low] $line_y(VCLAMP_LO)
-via3 [gx mbl 0] $line_y(VCLAMP_LO)
-via1 [sx mbl 0] 41.0
+via1 [gate_x mbl 0] [gate_y mbl 0 low] h
+up23 [gate_x mbl 0] [gate_y mbl 0 low]
+vwire m3 [gate_x mbl 0] [gate_y mbl 0 low] $line_y(VCLAMP_LO)
+via3 [gate_x mbl 0] $line_y(VCLAMP_LO)
+via1 [strip_x mbl 0] 41.0
 via1 58.8 41.0
-hwire m2 41.0 [expr {$riser(TL) - 0.15}] [expr {[sx mbl 0] + 0.15}]
+hwire m2 41.0 [expr {$riser(TL) - 0.15}] [expr {[strip_x mbl 0] + 0.15}]
 via2 $riser(TL) 41.0
-via1 [sx mbl 1] 47.0
-hwire m2 47.0 [expr {$riser(DBL) - 0.15}] [expr {[sx mbl 1] + 0.15}]
+via1 [strip_x mbl 1] 47.0
+hwire m2 47.0 [expr {$riser(DBL) - 0.15}] [expr {[strip_x mbl 1] + 0.15}]
 via2 $riser(DBL) 47.0
-vwire m3 $riser(DBL) [expr {[gy nl2 1 low] - 0.15}] 47.15
+vwire m3 $riser(DBL) [expr {[gate_y nl2 1 low] - 0.15}] 47.15
 
 # OUT to the MAL and MAH gates along Metal4
 set out_y 20.0
 hwire m4 $out_y $trunk(OUT) $riser(OUT_LO) $out_width
 via3 $trunk(OUT) $out_y
 via3 $riser(OUT_LO) $out_y
-via1 $riser(OUT_LO) [gy mah 0 high] h
-up23 $riser(OUT_LO) [gy mah 0 high]
-vwire m3 $riser(OUT_LO) [gy mah 0 high] [gy mal 0 low]
+via1 $riser(OUT_LO) [gate_y mah 0 high] h
+up23 $riser(OUT_LO) [gate_y mah 0 high]
+vwire m3 $riser(OUT_LO) [gate_y mah 0 high] [gate_y mal 0 low]
 
 # Nulling resistor
 puts "ctia_amp: nulling resistor"
-device rz rppd 66.5 27.0 {w 0.5 l 28 bar 0}
-set rz_x 67.31
-set rz_low 27.75
-set rz_high 56.23
+resistor rz 66.5 27.0 0.5 28
+set rz_x [head_x rz 0]
+set rz_low [head_y rz low]
+set rz_high [head_y rz high]
 
 # X reaches the low end along Metal4
 set x_y 26.0
@@ -511,41 +456,41 @@ gate_bar pu 1 high 14 15
 
 # row 0 strips
 taps pu {0 2 4 6 8 10 12 14 16} 83.0
-hwire m2 83.0 1.85 [expr {[sx pu 16] + 0.15}]
+hwire m2 83.0 1.85 [expr {[strip_x pu 16] + 0.15}]
 via1 2.0 83.0
 taps pu {1 3 5 7} 83.5
-hwire m2 83.5 [expr {[sx pu 1] - 0.15}] [expr {[sx pu 7] + 0.15}]
+hwire m2 83.5 [expr {[strip_x pu 1] - 0.15}] [expr {[strip_x pu 7] + 0.15}]
 via2 $trunk(TAIL) 83.5
 taps pu {9 11 13 15} 84.0
-hwire m2 84.0 [expr {[sx pu 9] - 0.15}] [expr {[sx pu 15] + 0.15}] $out_width
+hwire m2 84.0 [expr {[strip_x pu 9] - 0.15}] [expr {[strip_x pu 15] + 0.15}] $out_width
 up23 $trunk(OUT) 84.0
 
 # row 1 strips
 lassign [ring pu] - - pu_right
 taps pu {0 1 2 3 5 7 9 11 12 13 14} 85.9
-hwire m2 85.9 [expr {[sx pu 0] - 0.15}] [expr {$pu_right + 0.15}]
+hwire m2 85.9 [expr {[strip_x pu 0] - 0.15}] [expr {$pu_right + 0.15}]
 via1 $pu_right 85.9
 taps pu {6 8 10} 86.45
-hwire m2 86.45 [expr {[sx pu 6] - 0.15}] [expr {$trunk(OUT) + 0.15}] $out_width
+hwire m2 86.45 [expr {[strip_x pu 6] - 0.15}] [expr {$trunk(OUT) + 0.15}] $out_width
 up23 $trunk(OUT) 86.45
 vwire m3 $trunk(OUT) $out_y 86.6 $out_width
 vwire m3 $trunk(TAIL) [expr {[dict get $pair_track(0) TAIL] - 0.15}] 83.65
 
 # VBP joins the gate bars of both rows
 set trunk(VBP) 24.0
-set vbp_high [gy pu 1 high]
-via1 $trunk(VBP) [gy pu 0 low] h
-up23 $trunk(VBP) [gy pu 0 low]
+set vbp_high [gate_y pu 1 high]
+via1 $trunk(VBP) [gate_y pu 0 low] h
+up23 $trunk(VBP) [gate_y pu 0 low]
 via1 $trunk(VBP) $vbp_high h
 up23 $trunk(VBP) $vbp_high
-via1 [gx pu 14] $vbp_high h
-hwire m2 $vbp_high $trunk(VBP) [expr {[gx pu 14] + 0.15}]
-vwire m3 $trunk(VBP) [expr {[gy pu 0 low] - 0.15}] [expr {$vbp_high + 0.15}]
+via1 [gate_x pu 14] $vbp_high h
+hwire m2 $vbp_high $trunk(VBP) [expr {[gate_x pu 14] + 0.15}]
+vwire m3 $trunk(VBP) [expr {[gate_y pu 0 low] - 0.15}] [expr {$vbp_high + 0.15}]
 
 # TL and NB leave row 1 on Metal3, cross on Metal4 and drop at the right
 set stack_y 87.15
 foreach {net k y} {TL 4 66.0 NB 16 60.0} {
-    set x [sx pu $k]
+    set x [strip_x pu $k]
     stack13 $x $stack_y
     vwire m3 $x $y $stack_y
     via3 $x $y
@@ -553,7 +498,7 @@ foreach {net k y} {TL 4 66.0 NB 16 60.0} {
     via3 $riser($net) $y
 }
 vwire m3 $riser(TL) 29.85 66.0
-vwire m3 $riser(NB) [expr {[gy nl2 0 high] - 0.15}] 60.0
+vwire m3 $riser(NB) [expr {[gate_y nl2 0 high] - 0.15}] 60.0
 
 # tie the PMOS rings to each other and to the VDD rail
 foreach x {3.0 20.0 40.0} {

@@ -92,6 +92,91 @@ proc device {instance name x y parameters} {
     magic::gencell sg13g2::$name $instance {*}$parameters doports 0
 }
 
+# Device geometry
+# Offsets of the kit's MOS and rppd generators (guard ring on, as every leaf
+# draws them), measured from the outline's lower left corner. Every leaf reads
+# its strip, gate, contact and ring positions from here, so a change of the
+# generator is made once.
+
+# place a transistor and keep its geometry; options override the usual ones
+proc fet {name type x y w l nf m args} {
+    set options [dict merge {conn_gates 0 topc 1 botc 1 guard 1 viasrc 0 viadrn 0 viagate 0} $args]
+    device $name $type $x $y [list w $w l $l nf $nf m $m {*}$options]
+
+    # The generator spaces rows 0.02 um further apart when it draws gate vias.
+    set row [expr {$w + 0.92 + ([dict get $options viagate] > 0 ? 0.02 : 0.0)}]
+    set ::geometry($name) [dict create x $x y $y w $w l $l nf $nf m $m \
+        pitch [expr {$l + 0.38}] row $row]
+}
+proc geometry {name key} { return [dict get $::geometry($name) $key] }
+
+# strip k and gate f centers along x
+proc strip_x {name k} { return [expr {[geometry $name x] + 0.51 + [geometry $name pitch] * $k}] }
+proc gate_x {name f} {
+    return [expr {[geometry $name x] + 0.70 + [geometry $name l] / 2.0 + [geometry $name pitch] * $f}]
+}
+
+# gate contact centers of row r, below and above the channel
+proc gate_y {name r side} {
+    set base [expr {[geometry $name y] + $r * [geometry $name row]}]
+    if {$side eq "low"} {
+        return [expr {$base + 0.37}]
+    }
+    return [expr {$base + [geometry $name w] + 0.81}]
+}
+
+# ends of the source and drain strips of row r
+proc strip_low {name r} { return [expr {[geometry $name y] + $r * [geometry $name row] + 0.66}] }
+proc strip_high {name r} {
+    return [expr {[geometry $name y] + $r * [geometry $name row] + [geometry $name w] + 0.52}]
+}
+
+# guard ring center lines
+proc ring {name} {
+    set x [geometry $name x]
+    set y [geometry $name y]
+    return [list $x $y [expr {$x + [geometry $name nf] * [geometry $name pitch] + 1.02}] \
+        [expr {$y + [geometry $name m] * [geometry $name row] + 0.26}]]
+}
+
+# widen every gate contact of a short device for the Metal1 area rule
+proc gate_pads {name} {
+    if {[geometry $name l] >= 1} {
+        return
+    }
+    for {set r 0} {$r < [geometry $name m]} {incr r} {
+        for {set f 0} {$f < [geometry $name nf]} {incr f} {
+            foreach side {low high} {
+                pad m1 [gate_x $name $f] [gate_y $name $r $side] 0.46 0.20
+            }
+        }
+    }
+}
+
+# drop a via1 on each listed strip at height y
+proc taps {name ks y} {
+    foreach k $ks {
+        via1 [strip_x $name $k] $y
+    }
+}
+
+# place an rppd resistor of nx straight segments and keep its geometry
+proc resistor {name x y w l {nx 1} args} {
+    device $name rppd $x $y [list w $w l $l nx $nx bar 0 {*}$args]
+    set ::geometry($name) [dict create x $x y $y w $w l $l nx $nx pitch [expr {$w + 0.48}]]
+}
+
+# head contact centers of segment k, along x and at the low or high end
+proc head_x {name k} {
+    return [expr {[geometry $name x] + 0.56 + [geometry $name w] / 2.0 + [geometry $name pitch] * $k}]
+}
+proc head_y {name side} {
+    if {$side eq "low"} {
+        return [expr {[geometry $name y] + 0.75}]
+    }
+    return [expr {[geometry $name y] + [geometry $name l] + 1.23}]
+}
+
 # label a port on metal and make it a pin of the LEF abstract
 proc pin {name layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2

@@ -68,23 +68,20 @@ set trunk(TAIL) 46.0
 puts "sh_amp: mirror and stage-2 driver"
 set mirror_x 10.0
 set mirror_y 3.0
-device mirror sg13_hv_nmos $mirror_x $mirror_y {w 2 l 0.5 nf 22 m 1 conn_gates 0 topc 1 botc 1
-    guard 1 viasrc 0 viadrn 0 viagate 0}
+fet mirror sg13_hv_nmos $mirror_x $mirror_y 2 0.5 22 1
 set mirror_drains {OUT OUT OUT ND OUT OUT N1 OUT OUT OUT}
 set mirror_track(VSS) [expr {$mirror_y + 0.87}]
 set mirror_track(OUT) [expr {$mirror_y + 1.28}]
 set mirror_track(ND) [expr {$mirror_y + 1.69}]
 set mirror_track(N1) [expr {$mirror_y + 2.10}]
-set mirror_gate_low [expr {$mirror_y + 0.37}]
-set mirror_gate_high [expr {$mirror_y + 2.81}]
-proc mirror_strip {k} { return [expr {$::mirror_x + 0.51 + 0.88 * $k}] }
-proc mirror_gate {f} { return [expr {$::mirror_x + 0.95 + 0.88 * $f}] }
+set mirror_gate_low [gate_y mirror 0 low]
+set mirror_gate_high [gate_y mirror 0 high]
 
 # run the drain tracks
 hwire m2 $mirror_track(VSS) 7.7 31.56
 hwire m2 $mirror_track(OUT) 11.05 [expr {$trunk(OUT) + 0.2}]
-hwire m2 $mirror_track(ND) [mirror_strip 8] 26.15
-hwire m2 $mirror_track(N1) [mirror_strip 14] 27.15
+hwire m2 $mirror_track(ND) [strip_x mirror 8] 26.15
+hwire m2 $mirror_track(N1) [strip_x mirror 14] 27.15
 via1 $mirror_x $mirror_track(VSS)
 
 # take stage 2's VSS down to the rail at both ends of the row
@@ -101,33 +98,29 @@ rect m3 11.15 1.0 [expr {$trunk(OUT) + 0.2}] 1.4
 
 # contact the sources and drains
 foreach k {0 1 3 5 7 9 11 13 15 17 19 21 22} {
-    via1 [mirror_strip $k] $mirror_track(VSS)
+    via1 [strip_x mirror $k] $mirror_track(VSS)
 }
 foreach net $mirror_drains k {2 4 6 8 10 12 14 16 18 20} {
-    via1 [mirror_strip $k] $mirror_track($net)
+    via1 [strip_x mirror $k] $mirror_track($net)
 }
 
 # wire M3 and M4 from the top gate contacts, M5 from the bottom ones
-hwire m2 $mirror_gate_high [expr {[mirror_gate 7] - 0.15}] 26.15
+hwire m2 $mirror_gate_high [expr {[gate_x mirror 7] - 0.15}] 26.15
 foreach f {7 8 13 14} {
-    via1 [mirror_gate $f] $mirror_gate_high h
+    via1 [gate_x mirror $f] $mirror_gate_high h
 }
-hwire m2 $mirror_gate_low [expr {[mirror_gate 1] - 0.15}] [expr {[mirror_gate 20] + 0.15}]
+hwire m2 $mirror_gate_low [expr {[gate_x mirror 1] - 0.15}] [expr {[gate_x mirror 20] + 0.15}]
 foreach f {1 2 3 4 5 6 9 10 11 12 15 16 17 18 19 20} {
-    via1 [mirror_gate $f] $mirror_gate_low h
+    via1 [gate_x mirror $f] $mirror_gate_low h
 }
 
 # widen every gate contact for the metal area rule
-for {set f 0} {$f < 22} {incr f} {
-    foreach y [list $mirror_gate_low $mirror_gate_high] {
-        pad m1 [mirror_gate $f] $y 0.46 0.20
-    }
-}
+gate_pads mirror
 
 # tie the end dummies' gates to their outer sources
 foreach {f k} {0 0 21 22} {
-    set gate [mirror_gate $f]
-    set strip [mirror_strip $k]
+    set gate [gate_x mirror $f]
+    set strip [strip_x mirror $k]
     rect m1 [expr {min($gate - 0.23, $strip - 0.13)}] [expr {$mirror_gate_low - 0.1}] \
         [expr {max($gate + 0.23, $strip + 0.13)}] [expr {$mirror_gate_low + 0.1}]
     rect m1 [expr {$strip - 0.13}] [expr {$mirror_gate_low - 0.08}] [expr {$strip + 0.13}] [expr {$mirror_y + 0.7}]
@@ -139,73 +132,70 @@ foreach {f k} {0 0 21 22} {
 puts "sh_amp: input pair"
 set pair_x 16.0
 set pair_y 14.0
-device pair sg13_hv_pmos $pair_x $pair_y {w 3 l 0.5 nf 10 m 2 conn_gates 0 topc 1 botc 1
-    guard 1 viasrc 0 viadrn 0 viagate 0}
-proc pair_strip {k} { return [expr {$::pair_x + 0.51 + 0.88 * $k}] }
-proc pair_gate {f} { return [expr {$::pair_x + 0.95 + 0.88 * $f}] }
+fet pair sg13_hv_pmos $pair_x $pair_y 3 0.5 10 2
 set pair_rows [list \
-    [dict create base 0.0 drains {ND N1 N1 ND} a_gates {1 2 7 8} b_gates {3 4 5 6} \
-         a_contact 3.81 b_contact 0.37 dummy_contact 0.37 \
+    [dict create row 0 drains {ND N1 N1 ND} a_gates {1 2 7 8} b_gates {3 4 5 6} \
+         a_side high b_side low \
          track [dict create TAIL 1.0 ND 1.7 N1 2.4]] \
-    [dict create base 3.92 drains {N1 ND ND N1} a_gates {3 4 5 6} b_gates {1 2 7 8} \
-         a_contact 4.29 b_contact 7.73 dummy_contact 7.73 \
+    [dict create row 1 drains {N1 ND ND N1} a_gates {3 4 5 6} b_gates {1 2 7 8} \
+         a_side low b_side high \
          track [dict create N1 5.7 ND 6.4 TAIL 7.1]]]
 
 # run INP across the cell below the pair and again above it, and INN between its rows
-set inp_low [expr {$pair_y + 0.37}]
-set inp_high [expr {$pair_y + 7.73}]
-set inn_mid [expr {$pair_y + 4.05}]
+set inp_low [gate_y pair 0 low]
+set inp_high [gate_y pair 1 high]
+set inn_low [gate_y pair 0 high]
+set inn_high [gate_y pair 1 low]
+set inn_mid [expr {($inn_low + $inn_high) / 2.0}]
 hwire m2 $inp_low 0 $cell_width
-hwire m2 $inp_high 14.35 [expr {[pair_gate 8] + 0.15}]
-rect m2 [expr {[pair_gate 1] - 0.15}] [expr {$pair_y + 3.66}] [expr {[pair_gate 8] + 0.15}] [expr {$pair_y + 4.44}]
-hwire m2 $inn_mid 1.0 [expr {[pair_gate 1] - 0.1}] 0.3
+hwire m2 $inp_high 14.35 [expr {[gate_x pair 8] + 0.15}]
+rect m2 [expr {[gate_x pair 1] - 0.15}] [expr {$inn_low - 0.15}] [expr {[gate_x pair 8] + 0.15}] [expr {$inn_high + 0.15}]
+hwire m2 $inn_mid 1.0 [expr {[gate_x pair 1] - 0.1}] 0.3
 vwire m3 14.5 [expr {$inp_low - 0.15}] [expr {$inp_high + 0.15}]
 via2 14.5 $inp_low
 via2 14.5 $inp_high
 pin INP m2 0 [expr {$inp_low - 0.1}] $cell_width [expr {$inp_low + 0.1}]
 pin INN m2 1.0 [expr {$inn_mid - 0.15}] 2.0 [expr {$inn_mid + 0.15}]
 
-foreach row $pair_rows {
-    dict with row {}
+# widen every gate contact for the metal area rule
+gate_pads pair
+
+foreach row_wiring $pair_rows {
+    dict with row_wiring {}
     set ends [dict create TAIL [expr {$trunk(TAIL) + 0.15}] ND 26.15 N1 27.15]
     dict for {net y} $track {
         set y [expr {$pair_y + $y}]
-        set start [expr {$net eq "TAIL" ? $pair_x - 0.15 : [pair_strip 2] - 0.15}]
+        set start [expr {$net eq "TAIL" ? $pair_x - 0.15 : [strip_x pair 2] - 0.15}]
         hwire m2 $y $start [dict get $ends $net]
     }
 
     # contact the sources, well tie and drains
     set tail_y [expr {$pair_y + [dict get $track TAIL]}]
     foreach k {0 1 3 5 7 9 10} {
-        via1 [pair_strip $k] $tail_y
+        via1 [strip_x pair $k] $tail_y
     }
     via1 $pair_x $tail_y
     via2 $trunk(TAIL) $tail_y
     foreach net $drains k {2 4 6 8} {
-        via1 [pair_strip $k] [expr {$pair_y + [dict get $track $net]}]
+        via1 [strip_x pair $k] [expr {$pair_y + [dict get $track $net]}]
     }
     via2 26.0 [expr {$pair_y + [dict get $track ND]}]
     via2 27.0 [expr {$pair_y + [dict get $track N1]}]
 
-    # widen every gate contact for the metal area rule, then wire the gates
-    for {set f 0} {$f < 10} {incr f} {
-        foreach y {0.37 3.81 4.29 7.73} {
-            pad m1 [pair_gate $f] [expr {$pair_y + $y}] 0.46 0.20
-        }
-    }
+    # wire the gates
     foreach f $a_gates {
-        via1 [pair_gate $f] [expr {$pair_y + $a_contact}] h
+        via1 [gate_x pair $f] [gate_y pair $row $a_side] h
     }
     foreach f $b_gates {
-        via1 [pair_gate $f] [expr {$pair_y + $b_contact}] h
+        via1 [gate_x pair $f] [gate_y pair $row $b_side] h
     }
 
-    # tie the end dummies' gates to their outer sources
-    set contact [expr {$pair_y + $dummy_contact}]
-    set strip_end [expr {$dummy_contact < 1 ? $pair_y + $base + 0.8 : $pair_y + $base + 3.4}]
+    # tie the end dummies' gates to their outer sources, on B's side
+    set contact [gate_y pair $row $b_side]
+    set strip_end [expr {$b_side eq "low" ? [strip_low pair $row] + 0.14 : [strip_high pair $row] - 0.12}]
     foreach {f k} {0 0 9 10} {
-        set gate [pair_gate $f]
-        set strip [pair_strip $k]
+        set gate [gate_x pair $f]
+        set strip [strip_x pair $k]
         rect m1 [expr {min($gate - 0.23, $strip - 0.13)}] [expr {$contact - 0.1}] \
             [expr {max($gate + 0.23, $strip + 0.13)}] [expr {$contact + 0.1}]
         vwire m1 $strip $contact $strip_end 0.26
@@ -227,23 +217,19 @@ puts "sh_amp: bus gate"
 set mbn_x 50.0
 set mbp_x 56.5
 set gate_y 2.0
-device mbn sg13_hv_nmos $mbn_x $gate_y {w 5 l 0.45 nf 2 m 1 conn_gates 1 topc 1 botc 1
-    guard 1 viasrc 0 viadrn 0 viagate 0}
-device mbp sg13_hv_pmos $mbp_x $gate_y {w 5 l 0.4 nf 4 m 1 conn_gates 1 topc 1 botc 1
-    guard 1 viasrc 0 viadrn 0 viagate 0}
-proc mbn_strip {k} { return [expr {$::mbn_x + 0.51 + 0.83 * $k}] }
-proc mbp_strip {k} { return [expr {$::mbp_x + 0.51 + 0.78 * $k}] }
+fet mbn sg13_hv_nmos $mbn_x $gate_y 5 0.45 2 1 conn_gates 1
+fet mbp sg13_hv_pmos $mbp_x $gate_y 5 0.4 4 1 conn_gates 1
 set bus_y 3.0
 set bus_out_y 5.0
-set bus_gate_y [expr {$gate_y + 5.81}]
+set bus_gate_y [gate_y mbn 0 high]
 
 # wire BUS and OUT
-hwire m2 $bus_y [expr {[mbn_strip 1] - 0.15}] [expr {[mbp_strip 3] + 0.15}]
-hwire m2 $bus_out_y [expr {$trunk(OUT) - 0.15}] [expr {[mbp_strip 4] + 0.15}]
-via1 [mbn_strip 1] $bus_y
-via1 [mbp_strip 1] $bus_y
-via1 [mbp_strip 3] $bus_y
-foreach x [list [mbn_strip 0] [mbn_strip 2] [mbp_strip 0] [mbp_strip 2] [mbp_strip 4]] {
+hwire m2 $bus_y [expr {[strip_x mbn 1] - 0.15}] [expr {[strip_x mbp 3] + 0.15}]
+hwire m2 $bus_out_y [expr {$trunk(OUT) - 0.15}] [expr {[strip_x mbp 4] + 0.15}]
+via1 [strip_x mbn 1] $bus_y
+via1 [strip_x mbp 1] $bus_y
+via1 [strip_x mbp 3] $bus_y
+foreach x [list [strip_x mbn 0] [strip_x mbn 2] [strip_x mbp 0] [strip_x mbp 2] [strip_x mbp 4]] {
     via1 $x $bus_out_y
 }
 via2 $trunk(OUT) $bus_out_y
@@ -252,7 +238,7 @@ vwire m3 55.0 0 [expr {$bus_y + 0.15}]
 pin BUS m3 54.9 0 55.1 0.3
 
 # bring SEL and SEL_B down to the bottom edge
-foreach {x end net} [list [mbn_strip 1] 53.5 SEL [mbp_strip 2] 61.5 SEL_B] {
+foreach {x end net} [list [strip_x mbn 1] 53.5 SEL [strip_x mbp 2] 61.5 SEL_B] {
     via1 $x $bus_gate_y h
     hwire m2 $bus_gate_y [expr {$x - 0.15}] [expr {$end + 0.15}]
     via2 $end $bus_gate_y
@@ -268,9 +254,9 @@ stack14 $mbp_x 7.4
 puts "sh_amp: nulling resistor"
 set rz_x 40.0
 set rz_y 1.0
-device rz rppd $rz_x $rz_y {w 1 l 6 bar 0}
-set rz_low [list [expr {$rz_x + 1.06}] [expr {$rz_y + 0.75}]]
-set rz_high [list [expr {$rz_x + 1.06}] [expr {$rz_y + 7.23}]]
+resistor rz $rz_x $rz_y 1 6
+set rz_low [list [head_x rz 0] [head_y rz low]]
+set rz_high [list [head_x rz 0] [head_y rz high]]
 stack14 $rz_x 6.2
 
 # wire the OUT end
@@ -294,11 +280,9 @@ puts "sh_amp: unit array"
 set array_x 7.0
 set array_y 30.0
 set rows 25
-set row_pitch 2.94
-device units sg13_hv_pmos $array_x $array_y [list w 2 l 2 nf 14 m $rows conn_gates 1 topc 1 botc 1 \
-    guard 1 viasrc 0 viadrn 0 viagate 100]
-proc array_strip {k} { return [expr {$::array_x + 0.51 + 2.38 * $k}] }
-set array_right [expr {$array_x + 34.34}]
+fet units sg13_hv_pmos $array_x $array_y 2 2 14 $rows conn_gates 1 viagate 100
+set row_pitch [geometry units row]
+set array_right [lindex [ring units] 2]
 
 proc unit_net {row drain} {
     if {$row == 12 && $drain == 3} {
@@ -325,18 +309,19 @@ for {set row 0} {$row < $rows} {incr row} {
     set base [expr {$array_y + $row * $row_pitch}]
 
     # join both gate lines of the row to the VBP trunk
-    foreach offset {0.37 2.81} {
-        rect m2 4.35 [expr {$base + $offset - 0.145}] [array_strip 0] [expr {$base + $offset + 0.145}]
-        via2 4.5 [expr {$base + $offset}]
+    foreach side {low high} {
+        set y [gate_y units $row $side]
+        rect m2 4.35 [expr {$y - 0.145}] [strip_x units 0] [expr {$y + 0.145}]
+        via2 4.5 $y
     }
 
     # take the sources to the VDD spine, through the well tie
     set y [expr {$base + $track_offset(VDD)}]
-    hwire m2 $y 1.0 [expr {[array_strip 14] + 0.15}]
+    hwire m2 $y 1.0 [expr {[strip_x units 14] + 0.15}]
     stack24 1.2 $y
     via1 $array_x $y
     for {set k 0} {$k <= 14} {incr k 2} {
-        via1 [array_strip $k] $y
+        via1 [strip_x units $k] $y
     }
 
     # take the drains to their trunks
@@ -344,14 +329,14 @@ for {set row 0} {$row < $rows} {incr row} {
     for {set drain 0} {$drain < 7} {incr drain} {
         set net [unit_net $row $drain]
         dict incr unit_count $net 2
-        via1 [array_strip [expr {2 * $drain + 1}]] [expr {$base + $track_offset($net)}]
+        via1 [strip_x units [expr {2 * $drain + 1}]] [expr {$base + $track_offset($net)}]
         if {$net ni $nets} {
             lappend nets $net
         }
     }
     foreach net $nets {
         set y [expr {$base + $track_offset($net)}]
-        hwire m2 $y [expr {[array_strip 1] - 0.15}] [expr {$trunk($net) + 0.15}]
+        hwire m2 $y [expr {[strip_x units 1] - 0.15}] [expr {$trunk($net) + 0.15}]
         via2 $trunk($net) $y
     }
 }
@@ -377,35 +362,31 @@ puts "sh_amp: mode switches"
 set mst_x 48.0
 set ms2_x 54.5
 set switch_y 31.8
-device mst sg13_hv_pmos $mst_x $switch_y {w 10 l 0.4 nf 2 m 1 conn_gates 1 topc 1 botc 1
-    guard 1 viasrc 0 viadrn 0 viagate 0}
-device ms2 sg13_hv_pmos $ms2_x $switch_y {w 10 l 0.4 nf 8 m 1 conn_gates 1 topc 1 botc 1
-    guard 1 viasrc 0 viadrn 0 viagate 0}
-proc mst_strip {k} { return [expr {$::mst_x + 0.51 + 0.78 * $k}] }
-proc ms2_strip {k} { return [expr {$::ms2_x + 0.51 + 0.78 * $k}] }
+fet mst sg13_hv_pmos $mst_x $switch_y 10 0.4 2 1 conn_gates 1
+fet ms2 sg13_hv_pmos $ms2_x $switch_y 10 0.4 8 1 conn_gates 1
 
 # run the legs to the switches in the gaps between the array's rows
 foreach net {TAIL_SW TAIL OUT_SW OUT} row {0 1 2 3} {
     set leg_y($net) [expr {$array_y + 2.91 + $row * $row_pitch}]
 }
-hwire m2 $leg_y(TAIL_SW) [expr {$trunk(TAIL_SW) - 0.15}] [expr {[mst_strip 2] + 0.15}]
-hwire m2 $leg_y(TAIL) [expr {$trunk(TAIL) - 0.15}] [expr {[mst_strip 1] + 0.15}]
-hwire m2 $leg_y(OUT_SW) [expr {$trunk(OUT_SW) - 0.2}] [expr {[ms2_strip 8] + 0.2}] 0.7
-hwire m2 $leg_y(OUT) [expr {$trunk(OUT) - 0.2}] [expr {[ms2_strip 7] + 0.2}] 0.7
+hwire m2 $leg_y(TAIL_SW) [expr {$trunk(TAIL_SW) - 0.15}] [expr {[strip_x mst 2] + 0.15}]
+hwire m2 $leg_y(TAIL) [expr {$trunk(TAIL) - 0.15}] [expr {[strip_x mst 1] + 0.15}]
+hwire m2 $leg_y(OUT_SW) [expr {$trunk(OUT_SW) - 0.2}] [expr {[strip_x ms2 8] + 0.2}] 0.7
+hwire m2 $leg_y(OUT) [expr {$trunk(OUT) - 0.2}] [expr {[strip_x ms2 7] + 0.2}] 0.7
 foreach net {TAIL_SW TAIL} {
     via2 $trunk($net) $leg_y($net)
 }
 foreach net {OUT_SW OUT} {
     via2_double $trunk($net) $leg_y($net)
 }
-via1 [mst_strip 0] $leg_y(TAIL_SW)
-via1 [mst_strip 2] $leg_y(TAIL_SW)
-via1 [mst_strip 1] $leg_y(TAIL)
+via1 [strip_x mst 0] $leg_y(TAIL_SW)
+via1 [strip_x mst 2] $leg_y(TAIL_SW)
+via1 [strip_x mst 1] $leg_y(TAIL)
 foreach k {0 2 4 6 8} {
-    via1 [ms2_strip $k] $leg_y(OUT_SW)
+    via1 [strip_x ms2 $k] $leg_y(OUT_SW)
 }
 foreach k {1 3 5 7} {
-    via1 [ms2_strip $k] $leg_y(OUT)
+    via1 [strip_x ms2 $k] $leg_y(OUT)
 }
 
 # tie the well rings to the array's ring
@@ -426,8 +407,8 @@ foreach net {MODE_B MODE} {
 
 # leg switch gates: the net that closes each switch in high-current mode
 set switch_gate [dict create MST MODE_B MS2 MODE_B]
-set switch_gate_x [dict create MST [mst_strip 1] MS2 [ms2_strip 4]]
-set switch_gate_y [expr {$switch_y + 10.81}]
+set switch_gate_x [dict create MST [strip_x mst 1] MS2 [strip_x ms2 4]]
+set switch_gate_y [gate_y mst 0 high]
 dict for {switch net} $switch_gate {
     set x [dict get $switch_gate_x $switch]
     via1 $x $switch_gate_y h

@@ -19,44 +19,33 @@ box values 0 0 0 0
 puts "tgate: NMOS row"
 set nmos_pitch 1.85
 set mn_y 0.0
-device mnda sg13_hv_nmos 0 $mn_y {w 0.5 l 0.45 nf 1 m 1 guard 1 grc 0 topc 1 botc 1
-    viasrc 0 viadrn 0 viagate 0}
-device mn sg13_hv_nmos $nmos_pitch $mn_y {w 1 l 0.45 nf 1 m 1 guard 1 topc 1 botc 1
-    viasrc 0 viadrn 0 viagate 0}
-device mndb sg13_hv_nmos [expr {2 * $nmos_pitch}] $mn_y {w 0.5 l 0.45 nf 1 m 1 guard 1 glc 0 topc 1 botc 1
-    viasrc 0 viadrn 0 viagate 0}
+fet mnda sg13_hv_nmos 0 $mn_y 0.5 0.45 1 1 grc 0
+fet mn sg13_hv_nmos $nmos_pitch $mn_y 1 0.45 1 1
+fet mndb sg13_hv_nmos [expr {2 * $nmos_pitch}] $mn_y 0.5 0.45 1 1 glc 0
 
 # PMOS row, centred over the NMOS row
 puts "tgate: PMOS row"
 set pmos_pitch 1.8
 set mp_x 0.075
 set mp_y 3.75
-device mpda sg13_hv_pmos $mp_x $mp_y {w 1 l 0.4 nf 1 m 1 guard 1 grc 0 topc 1 botc 1
-    viasrc 0 viadrn 0 viagate 0}
-device mp sg13_hv_pmos [expr {$mp_x + $pmos_pitch}] $mp_y {w 2 l 0.4 nf 1 m 1 guard 1 topc 1 botc 1
-    viasrc 0 viadrn 0 viagate 0}
-device mpdb sg13_hv_pmos [expr {$mp_x + 2 * $pmos_pitch}] $mp_y {w 1 l 0.4 nf 1 m 1 guard 1 glc 0 topc 1 botc 1
-    viasrc 0 viadrn 0 viagate 0}
+fet mpda sg13_hv_pmos $mp_x $mp_y 1 0.4 1 1 grc 0
+fet mp sg13_hv_pmos [expr {$mp_x + $pmos_pitch}] $mp_y 2 0.4 1 1
+fet mpdb sg13_hv_pmos [expr {$mp_x + 2 * $pmos_pitch}] $mp_y 1 0.4 1 1 glc 0
 
 # strip and gate centres of the k-th device in a row
-proc nmos_left {k} { return [expr {$::nmos_pitch * $k + 0.51}] }
-proc nmos_right {k} { return [expr {$::nmos_pitch * $k + 1.34}] }
-proc nmos_gate {k} { return [expr {$::nmos_pitch * $k + 0.925}] }
-proc pmos_left {k} { return [expr {$::mp_x + $::pmos_pitch * $k + 0.51}] }
-proc pmos_right {k} { return [expr {$::mp_x + $::pmos_pitch * $k + 1.29}] }
-proc pmos_gate {k} { return [expr {$::mp_x + $::pmos_pitch * $k + 0.9}] }
+set nmos_row {mnda mn mndb}
+set pmos_row {mpda mp mpdb}
+proc nmos_left {k} { return [strip_x [lindex $::nmos_row $k] 0] }
+proc nmos_right {k} { return [strip_x [lindex $::nmos_row $k] 1] }
+proc nmos_gate {k} { return [gate_x [lindex $::nmos_row $k] 0] }
+proc pmos_left {k} { return [strip_x [lindex $::pmos_row $k] 0] }
+proc pmos_right {k} { return [strip_x [lindex $::pmos_row $k] 1] }
+proc pmos_gate {k} { return [gate_x [lindex $::pmos_row $k] 0] }
 
 # widen every gate contact for the metal area rule
-foreach k {0 1 2} {
-    pad m1 [nmos_gate $k] [expr {$mn_y + 0.37}] 0.46 0.20
-    pad m1 [pmos_gate $k] [expr {$mp_y + 0.37}] 0.46 0.20
+foreach name [concat $nmos_row $pmos_row] {
+    gate_pads $name
 }
-foreach k {0 2} {
-    pad m1 [nmos_gate $k] [expr {$mn_y + 1.31}] 0.46 0.20
-    pad m1 [pmos_gate $k] [expr {$mp_y + 1.81}] 0.46 0.20
-}
-pad m1 [nmos_gate 1] [expr {$mn_y + 1.81}] 0.46 0.20
-pad m1 [pmos_gate 1] [expr {$mp_y + 2.81}] 0.46 0.20
 
 # A and B
 # Each row carries A and B on one m2 line, split under the pass device, and
@@ -77,23 +66,22 @@ foreach y0 [list $mn_y $mp_y] left {nmos_left pmos_left} right {nmos_right pmos_
     via2 $a_x $y
     via2 $b_x $y
 }
-set rail_top [expr {$mp_y + 3.33}]
 vwire m3 $a_x [expr {$mn_y + 0.69}] [expr {$mp_y + 0.99}] 0.3
 vwire m3 $b_x [expr {$mn_y + 0.69}] [expr {$mp_y + 0.99}] 0.3
 
 # CK: MN from its top contact, the PMOS dummies from their bottom ones
 puts "tgate: clocks"
-set ck_y [expr {$mp_y + 0.37}]
+set ck_y [gate_y mp 0 low]
 set centre [nmos_gate 1]
-via1 $centre [expr {$mn_y + 1.81}] h
+via1 $centre [gate_y mn 0 high] h
 vwire m2 $centre [expr {$mn_y + 1.71}] $ck_y
 hwire m2 $ck_y [expr {[pmos_gate 0] - 0.15}] [expr {[pmos_gate 2] + 0.15}]
 via1 [pmos_gate 0] $ck_y h
 via1 [pmos_gate 2] $ck_y h
 
 # CK_B: the NMOS dummies from below, MP from above, joined by an m3 riser
-set ckb_y [expr {$mn_y + 0.37}]
-set ckb_top [expr {$mp_y + 2.81}]
+set ckb_y [gate_y mn 0 low]
+set ckb_top [gate_y mp 0 high]
 hwire m2 $ckb_y [expr {[nmos_gate 0] - 0.15}] [expr {[nmos_gate 2] + 0.15}]
 via1 [nmos_gate 0] $ckb_y h
 via1 [nmos_gate 2] $ckb_y h
@@ -109,7 +97,8 @@ pin B m3 [expr {$b_x - 0.15}] [expr {$mn_y + 1.5}] [expr {$b_x + 0.15}] [expr {$
 pin CK m2 [expr {[pmos_gate 0] - 0.15}] [expr {$ck_y - 0.1}] [expr {[pmos_gate 0] + 0.15}] [expr {$ck_y + 0.1}]
 pin CK_B m3 [expr {$centre - 0.1}] [expr {$mn_y + 2.5}] [expr {$centre + 0.1}] [expr {$mn_y + 3.0}]
 pin VSS m1 0.5 [expr {$mn_y - 0.08}] 1.5 [expr {$mn_y + 0.08}]
-pin VDD m1 [expr {$mp_x + $pmos_pitch + 0.3}] [expr {$rail_top - 0.23}] [expr {$mp_x + $pmos_pitch + 1.5}] [expr {$rail_top - 0.07}]
+set ring_top [lindex [ring mp] 3]
+pin VDD m1 [expr {$mp_x + $pmos_pitch + 0.3}] [expr {$ring_top - 0.08}] [expr {$mp_x + $pmos_pitch + 1.5}] [expr {$ring_top + 0.08}]
 
 # fix the outline half a spacing rule beyond every shape
 lassign [fix_outline 0.5] x1 y1 x2 y2
