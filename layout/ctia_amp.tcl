@@ -291,7 +291,10 @@ vwire m1 57.8 18.1 19.1 0.3
 # fingers around each drain in ABBAABBAAB over BAABBAABBA, with a dummy at
 # each end of both rows. Each row has its own ring, because the P+ diffusion
 # of one double-height array would lie more than 20 um from a well tie
-# (LU.a). The wells of both rows merge into one on VDD.
+# (LU.a). The wells of both rows merge into one n-well of their own on
+# VCLAMP_HI, a reference that carries no supply current, so a step of VDD
+# moves no charge through the pair's gates into INN. Every VDD well keeps at
+# least the 1.8 um of NW.b1 away from it.
 puts "ctia_amp: input pair"
 fet pair0 sg13_hv_pmos 2.0 27.5 25 2 22 1
 fet pair1 sg13_hv_pmos 2.0 54.28 25 2 22 1
@@ -363,10 +366,15 @@ rect m2 [expr {[gate_x pair0 1] - 0.15}] $inn_low [expr {[gate_x pair0 20] + 0.1
 vwire m3 $trunk(INP) [expr {[gate_y pair0 0 low] - 0.15}] [expr {[gate_y pair1 0 high] + 0.15}]
 via3 $trunk(INP) $line_y(INP)
 
-# join the rings of both rows
+# join the rings of both rows, and tie them to VCLAMP_HI
 foreach x {3.0 20.0 40.0} {
     vwire m1 $x 53.6 54.36 0.3
 }
+lassign [ring pair0] - ring_low riser(VCLAMP_HI)
+via3 $riser(VCLAMP_HI) $line_y(VCLAMP_HI)
+vwire m3 $riser(VCLAMP_HI) $line_y(VCLAMP_HI) $ring_low
+up23 $riser(VCLAMP_HI) $ring_low
+via1 $riser(VCLAMP_HI) $ring_low h
 
 # bring INN out on Metal3 for the level above
 set inn_x 51.0
@@ -445,7 +453,8 @@ vwire m1 66.7 [expr {$vss_y + 0.7}] 27.1 0.3
 # dummies, MTL x2, M7 x6, three more dummies, and MBN1 and MBN2 in series on
 # NBM. Every dummy sits between VDD strips.
 puts "ctia_amp: PMOS units"
-fet pu sg13_hv_pmos 2.0 82.0 2 2 16 2
+set pu_y 84.0
+fet pu sg13_hv_pmos 2.0 $pu_y 2 2 16 2
 gate_bar pu 0 low 0 15
 gate_bar pu 1 low 0 2
 jog pu 1 2 low
@@ -454,27 +463,32 @@ jog pu 1 12 low
 gate_bar pu 1 high 3 10
 gate_bar pu 1 high 14 15
 
+# set the strip tracks of both rows
+foreach {net offset} {VDD0 1.0 TAIL 1.5 OUT0 2.0 VDD1 3.9 OUT1 4.45 STACK 5.15} {
+    set pu_track($net) [expr {$pu_y + $offset}]
+}
+
 # row 0 strips
-taps pu {0 2 4 6 8 10 12 14 16} 83.0
-hwire m2 83.0 1.85 [expr {[strip_x pu 16] + 0.15}]
-via1 2.0 83.0
-taps pu {1 3 5 7} 83.5
-hwire m2 83.5 [expr {[strip_x pu 1] - 0.15}] [expr {[strip_x pu 7] + 0.15}]
-via2 $trunk(TAIL) 83.5
-taps pu {9 11 13 15} 84.0
-hwire m2 84.0 [expr {[strip_x pu 9] - 0.15}] [expr {[strip_x pu 15] + 0.15}] $out_width
-up23 $trunk(OUT) 84.0
+taps pu {0 2 4 6 8 10 12 14 16} $pu_track(VDD0)
+hwire m2 $pu_track(VDD0) 1.85 [expr {[strip_x pu 16] + 0.15}]
+via1 2.0 $pu_track(VDD0)
+taps pu {1 3 5 7} $pu_track(TAIL)
+hwire m2 $pu_track(TAIL) [expr {[strip_x pu 1] - 0.15}] [expr {[strip_x pu 7] + 0.15}]
+via2 $trunk(TAIL) $pu_track(TAIL)
+taps pu {9 11 13 15} $pu_track(OUT0)
+hwire m2 $pu_track(OUT0) [expr {[strip_x pu 9] - 0.15}] [expr {[strip_x pu 15] + 0.15}] $out_width
+up23 $trunk(OUT) $pu_track(OUT0)
 
 # row 1 strips
-lassign [ring pu] - - pu_right
-taps pu {0 1 2 3 5 7 9 11 12 13 14} 85.9
-hwire m2 85.9 [expr {[strip_x pu 0] - 0.15}] [expr {$pu_right + 0.15}]
-via1 $pu_right 85.9
-taps pu {6 8 10} 86.45
-hwire m2 86.45 [expr {[strip_x pu 6] - 0.15}] [expr {$trunk(OUT) + 0.15}] $out_width
-up23 $trunk(OUT) 86.45
-vwire m3 $trunk(OUT) $out_y 86.6 $out_width
-vwire m3 $trunk(TAIL) [expr {[dict get $pair_track(0) TAIL] - 0.15}] 83.65
+lassign [ring pu] - - pu_right pu_top
+taps pu {0 1 2 3 5 7 9 11 12 13 14} $pu_track(VDD1)
+hwire m2 $pu_track(VDD1) [expr {[strip_x pu 0] - 0.15}] [expr {$pu_right + 0.15}]
+via1 $pu_right $pu_track(VDD1)
+taps pu {6 8 10} $pu_track(OUT1)
+hwire m2 $pu_track(OUT1) [expr {[strip_x pu 6] - 0.15}] [expr {$trunk(OUT) + 0.15}] $out_width
+up23 $trunk(OUT) $pu_track(OUT1)
+vwire m3 $trunk(OUT) $out_y [expr {$pu_track(OUT1) + 0.15}] $out_width
+vwire m3 $trunk(TAIL) [expr {[dict get $pair_track(0) TAIL] - 0.15}] [expr {$pu_track(TAIL) + 0.15}]
 
 # VBP joins the gate bars of both rows
 set trunk(VBP) 24.0
@@ -488,7 +502,7 @@ hwire m2 $vbp_high $trunk(VBP) [expr {[gate_x pu 14] + 0.15}]
 vwire m3 $trunk(VBP) [expr {[gate_y pu 0 low] - 0.15}] [expr {$vbp_high + 0.15}]
 
 # TL and NB leave row 1 on Metal3, cross on Metal4 and drop at the right
-set stack_y 87.15
+set stack_y $pu_track(STACK)
 foreach {net k y} {TL 4 66.0 NB 16 60.0} {
     set x [strip_x pu $k]
     stack13 $x $stack_y
@@ -500,16 +514,24 @@ foreach {net k y} {TL 4 66.0 NB 16 60.0} {
 vwire m3 $riser(TL) 29.85 66.0
 vwire m3 $riser(NB) [expr {[gate_y nl2 0 high] - 0.15}] 60.0
 
-# tie the PMOS rings to each other and to the VDD rail
-foreach x {3.0 20.0 40.0} {
-    vwire m1 $x 80.4 82.1 0.3
-}
+# tie the PMOS rings to the VDD rail
 foreach x {3.0 20.0 38.0} {
-    vwire m1 $x 88.0 [expr {$vdd_y - 0.7}] 0.3
+    vwire m1 $x [expr {$pu_top - 0.1}] [expr {$vdd_y - 0.7}] 0.3
 }
-vwire m1 32.0 18.1 27.55 0.3
-vwire m1 38.5 17.1 27.55 0.3
-vwire m1 50.0 17.6 27.55 0.3
+
+# Supply of the high limiter
+# The wells of MOH, MDH and MRH took VDD through the input pair's ring. They
+# now take it from the VDD rail down a Metal3 riser at the right and along a
+# Metal4 strap under the OUT line.
+set riser(VDD) 64.5
+set strap_y 17.4
+via3 $riser(VDD) $vdd_y
+vwire m3 $riser(VDD) $strap_y $vdd_y 0.4
+hwire m4 $strap_y 28.8 [expr {$riser(VDD) + 0.2}] 0.8
+via3 $riser(VDD) $strap_y
+stack14 [lindex [ring moh] 0] $strap_y
+stack14 [lindex [ring mrh] 0] [lindex [ring mrh] 3]
+hwire m1 16.5 [lindex [ring moh] 2] [lindex [ring mdh] 0] 0.3
 
 # Miller capacitor
 # Cc lies over the pair and the output driver: top plate OUT, bottom plate
@@ -540,11 +562,12 @@ device cb cap_cmim 1.0 55.0 {w 36.45 l 36.45 wmax 60 lmax 60}
 rect m6 37.0 90.4 41.8 92.6
 via5 41.0 $vdd_y
 via4 41.0 $vdd_y
-rect m5 38.5 83.6 40.4 84.4
-via4 40.0 84.0
-hwire m4 84.0 $trunk(VBP) 40.2 0.4
-via3 $trunk(VBP) 84.0
-pin VBP m4 30.0 83.8 31.0 84.2
+set vbp_y [expr {$pu_y + 2.0}]
+rect m5 38.5 [expr {$vbp_y - 0.4}] 40.4 [expr {$vbp_y + 0.4}]
+via4 40.0 $vbp_y
+hwire m4 $vbp_y $trunk(VBP) 40.2 0.4
+via3 $trunk(VBP) $vbp_y
+pin VBP m4 30.0 [expr {$vbp_y - 0.2}] 31.0 [expr {$vbp_y + 0.2}]
 
 # label OUT on its trunk
 pin OUT m3 [expr {$trunk(OUT) - 0.2}] 50.0 [expr {$trunk(OUT) + 0.2}] 51.0

@@ -23,14 +23,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=M1 l=2u w=500u ng=20 m=1 model=s
 C {lab_pin.sym} 20 -190 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=X}
 C {lab_pin.sym} -20 -160 0 0 {name=l7 lab=INP}
-C {lab_pin.sym} 20 -160 0 1 {name=l8 lab=VDD}
+C {lab_pin.sym} 20 -160 0 1 {name=l8 lab=VCLAMP_HI}
 T {1000 um2 each: white and 1/f noise} 130 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -20 0 0 {name=M2 l=2u w=500u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 20 10 0 1 {name=l10 lab=D3}
 C {lab_pin.sym} -20 -20 0 0 {name=l11 lab=INN}
-C {lab_pin.sym} 20 -20 0 1 {name=l12 lab=VDD}
-T {bulk on VDD: headroom at VRST = 0.5 V} 130 -30 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 -20 0 1 {name=l12 lab=VCLAMP_HI}
+T {bulk on VCLAMP_HI: a quiet line, so a VDD step does not reach INN} 130 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=M3 l=21u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l13 lab=D3}
 C {lab_pin.sym} 20 150 0 1 {name=l14 lab=VSS}

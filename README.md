@@ -123,7 +123,7 @@ Each block's shortest bench was also run once at the crossings of supply, temper
 
 | Cell | Kind | Content |
 |---|---|---|
-| ctia_amp | xschem, drawn | two-stage Miller op-amp, PMOS input pair of 1000 um² each, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI, 26.6 uA at tt. Drawn by layout/ctia_amp.tcl, 70 um by 93 um |
+| ctia_amp | xschem, drawn | two-stage Miller op-amp, PMOS input pair of 1000 um² each, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI, 26.6 uA at tt. The input pair sits in an n-well of its own on VCLAMP_HI, so a VDD step moves no charge into INN through the pair's gates. Drawn by layout/ctia_amp.tcl, 70 um by 93 um |
 | tgate | xschem, drawn | sg13_hv transmission gate, NMOS 1u/0.45u and PMOS 2u/0.4u, half-size dummies on both sides driven by the opposite phase. Drawn by layout/tgate.tcl, 7.94 um by 9.16 um |
 | sh_amp | xschem, drawn | two-mode Miller op-amp, PMOS pair at VCM, drain-side MODE switches in the tail and output-stage legs, bus transmission gate (NMOS 10u/0.45u, PMOS 20u/0.4u) without dummies. Drawn by layout/sh_amp.tcl, 70 um by 118.5 um |
 | bias_gm | xschem, drawn | constant-gm beta multiplier with start-up, one output branch for each op-amp at 1 uA. Its rppd resistor is 14 straight segments of 0.5u/19.08u in series, because Magic's generator draws no bends. Drawn by layout/bias_gm.tcl, 26.99 um by 23.72 um |

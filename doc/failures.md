@@ -75,3 +75,8 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **CTIA ramp refused after the first extraction.** The output fell 5.2 mV when the high limiter engaged at tt, against the 5 mV that the ramp check allows (2.8 mV on the schematic). NH carried 29 fF of wiring against its 2 fF estimate, because it ran from MRH to MAH across the cell. MRH, MDBH, MAH and MBH moved beside the pull-up row, and MOH became seven 2u fingers, which brought NH to 10.8 fF and the fall back to 2.8 mV at tt.
 - **The noise bench lost the CTIA input pair.** Magic does not keep instance names, so the extracted core had no xamp.xm1 for the 1/f part. The finger merge now names a merged group after the one schematic transistor that it matches.
 - **A gain error of 0.34% from the CTIA layout.** With every leaf extracted, channel_short read 10.6 mV at ff_hot against 6.8 mV in the first version, and the error moved with the sign of the output swing. The bottom plate of Cc (Metal5, on OUT) lay over the input pair's gates and coupled 6.7 fF from INN to OUT, in parallel with the 2 pF Cint. Cc was turned over, so its bottom plate is on CZ, which sits near X and hardly moves while the output ramps. INN now couples 1.7 fF to OUT.
+
+## Pair wells and mirror matching
+
+- **The CTIA pair's ring fed the high limiter's wells.** With the pair's n-well moved from VDD to VCLAMP_HI, MOH, MDH and MRH lost their only VDD path, which ran through the pair's ring. They now take VDD from the rail down a Metal3 riser at the right and along a Metal4 strap under the OUT line.
+- **M1.b and M2.b at the new ties.** The first VCLAMP_HI tie landed a Metal2 pad 0.07 um from the INP gate line along the bottom of the pair's ring, and the MRH stack left a 0.05 um Metal1 notch under its ring. The VCLAMP_HI tie now lands at the ring's lower right corner, beyond the end of the gate line, and the MRH stack sits on the corner of its ring.
