@@ -556,14 +556,19 @@ via3 $rz_x $rz_high
 up23 $rz_x $rz_high
 
 # VBP decoupling
-# CB lies over the PMOS units: top plate VDD, bottom plate VBP.
+# CB lies over row 1 of the input pair with the same width and left edge as
+# Cc over row 0, so both rows, and both halves, lie under MIM alike. Its
+# bottom plate keeps the Metal5 space from Cc's. Top plate VDD, bottom plate
+# VBP, both taken up past the MIM to the rail and the VBP line.
 puts "ctia_amp: VBP decoupling"
-device cb cap_cmim 1.0 55.0 {w 36.45 l 36.45 wmax 60 lmax 60}
-rect m6 37.0 90.4 41.8 92.6
+set cb_y 54.05
+device cb cap_cmim 1.0 $cb_y {w 51.6 l 25.75 wmax 60 lmax 60}
+set cb_top [expr {$cb_y + 25.75 + 1.2}]
+rect m6 37.0 [expr {$cb_top - 2.0}] 41.8 92.6
 via5 41.0 $vdd_y
 via4 41.0 $vdd_y
 set vbp_y [expr {$pu_y + 2.0}]
-rect m5 38.5 [expr {$vbp_y - 0.4}] 40.4 [expr {$vbp_y + 0.4}]
+rect m5 38.5 [expr {$cb_top - 0.5}] 40.4 [expr {$vbp_y + 0.4}]
 via4 40.0 $vbp_y
 hwire m4 $vbp_y $trunk(VBP) 40.2 0.4
 via3 $trunk(VBP) $vbp_y

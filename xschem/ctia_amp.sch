@@ -64,7 +64,7 @@ C {sg13g2_pr/cap_cmim.sym} 620 120 0 0 {name=CC model=cap_cmim w=51.6u l=51.6u m
 C {lab_pin.sym} 620 90 0 1 {name=l31 lab=OUT}
 C {lab_pin.sym} 620 150 0 1 {name=l32 lab=CZ}
 T {4 pF, bottom plate on CZ, away from INN} 730 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 620 260 0 0 {name=CB model=cap_cmim w=36.45u l=36.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 260 0 0 {name=CB model=cap_cmim w=51.6u l=25.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 620 290 0 1 {name=l34 lab=VBP}
 T {2 pF: keeps bias noise off OUT above 1 MHz} 730 250 0 0 0.25 0.25 {}
