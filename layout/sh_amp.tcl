@@ -62,32 +62,39 @@ set trunk(OUT) 45.0
 set trunk(TAIL) 46.0
 
 # Mirror and stage-2 driver
-# One row of 2u/0.5u NMOS fingers: a dummy at each end, then ten drains, each
-# shared by two fingers. M3 and M4 sit symmetrically among the M5 drains, so
-# M5 runs at the mirror's current density.
+# One row of 2u/0.5u NMOS fingers: a dummy at each end, eight M5 fingers on
+# each side, and in the middle M3 (A) and M4 (B) as ABBA, which puts both on
+# the row's centre. A drains face the outside, each shared with a dummy (MD)
+# whose gate is on VSS, so both halves see the same neighbours. M5 runs at the
+# mirror's current density.
 puts "sh_amp: mirror and stage-2 driver"
 set mirror_x 10.0
 set mirror_y 3.0
-fet mirror sg13_hv_nmos $mirror_x $mirror_y 2 0.5 22 1
-set mirror_drains {OUT OUT OUT ND OUT OUT N1 OUT OUT OUT}
+fet mirror sg13_hv_nmos $mirror_x $mirror_y 2 0.5 24 1
+set mirror_drains [dict create 2 OUT 4 OUT 6 OUT 8 OUT 10 ND 12 N1 14 ND 16 OUT 18 OUT 20 OUT 22 OUT]
+set mirror_sources {0 1 3 5 7 9 11 13 15 17 19 21 23 24}
+set m5_gates {1 2 3 4 5 6 7 8 15 16 17 18 19 20 21 22}
+set mirror_gates {10 11 12 13}
+set inner_dummies {9 14}
 set mirror_track(VSS) [expr {$mirror_y + 0.87}]
 set mirror_track(OUT) [expr {$mirror_y + 1.28}]
 set mirror_track(ND) [expr {$mirror_y + 1.69}]
 set mirror_track(N1) [expr {$mirror_y + 2.10}]
 set mirror_gate_low [gate_y mirror 0 low]
 set mirror_gate_high [gate_y mirror 0 high]
+set mirror_right [lindex [ring mirror] 2]
 
 # run the drain tracks
-hwire m2 $mirror_track(VSS) 7.7 31.56
+hwire m2 $mirror_track(VSS) 7.7 [expr {$mirror_right + 1.18}]
 hwire m2 $mirror_track(OUT) 11.05 [expr {$trunk(OUT) + 0.2}]
-hwire m2 $mirror_track(ND) [strip_x mirror 8] 26.15
-hwire m2 $mirror_track(N1) [strip_x mirror 14] 27.15
+hwire m2 $mirror_track(ND) [strip_x mirror 10] 26.15
+hwire m2 $mirror_track(N1) [strip_x mirror 12] 27.15
 via1 $mirror_x $mirror_track(VSS)
 
 # take stage 2's VSS down to the rail at both ends of the row
 stack24_double 7.9 $mirror_track(VSS)
-rect m2 31.06 3.0 31.56 $mirror_track(VSS)
-stack24_double 30.7 3.1
+rect m2 [expr {$mirror_right + 0.68}] 3.0 [expr {$mirror_right + 1.18}] $mirror_track(VSS)
+stack24_double [expr {$mirror_right + 0.32}] 3.1
 
 # feed the OUT track from both ends, the left end by a return under the row
 via2_double $trunk(OUT) $mirror_track(OUT)
@@ -97,28 +104,43 @@ rect m3 11.15 1.0 11.87 [expr {$mirror_track(OUT) + 0.15}]
 rect m3 11.15 1.0 [expr {$trunk(OUT) + 0.2}] 1.4
 
 # contact the sources and drains
-foreach k {0 1 3 5 7 9 11 13 15 17 19 21 22} {
+foreach k $mirror_sources {
     via1 [strip_x mirror $k] $mirror_track(VSS)
 }
-foreach net $mirror_drains k {2 4 6 8 10 12 14 16 18 20} {
+dict for {k net} $mirror_drains {
     via1 [strip_x mirror $k] $mirror_track($net)
 }
 
-# wire M3 and M4 from the top gate contacts, M5 from the bottom ones
-hwire m2 $mirror_gate_high [expr {[gate_x mirror 7] - 0.15}] 26.15
-foreach f {7 8 13 14} {
+# wire M3 and M4 from the top gate contacts to ND
+hwire m2 $mirror_gate_high [expr {[gate_x mirror 10] - 0.15}] 26.15
+foreach f $mirror_gates {
     via1 [gate_x mirror $f] $mirror_gate_high h
 }
-hwire m2 $mirror_gate_low [expr {[gate_x mirror 1] - 0.15}] [expr {[gate_x mirror 20] + 0.15}]
-foreach f {1 2 3 4 5 6 9 10 11 12 15 16 17 18 19 20} {
+
+# wire M5 from the bottom gate contacts, bridging the quad on Metal3
+set left_end [gate_x mirror [lindex $m5_gates 7]]
+set right_start [gate_x mirror [lindex $m5_gates 8]]
+hwire m2 $mirror_gate_low [expr {[gate_x mirror 1] - 0.15}] [expr {$left_end + 0.15}]
+hwire m2 $mirror_gate_low [expr {$right_start - 0.15}] [expr {[gate_x mirror 22] + 0.15}]
+foreach f $m5_gates {
     via1 [gate_x mirror $f] $mirror_gate_low h
+}
+via2 $left_end $mirror_gate_low
+via2 $right_start $mirror_gate_low
+hwire m3 $mirror_gate_low [expr {$left_end - 0.1}] [expr {$right_start + 0.1}]
+
+# tie the inner dummies' gates down to the VSS track
+foreach f $inner_dummies {
+    set gate [gate_x mirror $f]
+    via1 $gate $mirror_gate_low h
+    rect m2 [expr {$gate - 0.15}] [expr {$mirror_gate_low - 0.1}] [expr {$gate + 0.15}] $mirror_track(VSS)
 }
 
 # widen every gate contact for the metal area rule
 gate_pads mirror
 
 # tie the end dummies' gates to their outer sources
-foreach {f k} {0 0 21 22} {
+foreach {f k} {0 0 23 24} {
     set gate [gate_x mirror $f]
     set strip [strip_x mirror $k]
     rect m1 [expr {min($gate - 0.23, $strip - 0.13)}] [expr {$mirror_gate_low - 0.1}] \

@@ -60,6 +60,12 @@ C {lab_pin.sym} -20 560 0 0 {name=l26 lab=ND}
 C {lab_pin.sym} 20 590 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 560 0 1 {name=l28 lab=VSS}
 T {matches M3} 70 550 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MD l=0.5u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l59 lab=ND}
+C {lab_pin.sym} -20 700 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 20 730 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 20 700 0 1 {name=l62 lab=VSS}
+T {dummies beside M3 in the ABBA row, gates off} 70 690 0 0 0.25 0.25 {}
 T {second stage} 660 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -500 0 0 {name=M5 l=0.5u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=l29 lab=OUT}
