@@ -9,7 +9,7 @@ DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 ROWS := $(basename $(notdir $(wildcard spice/*_row.spice)))
 PITCH := 70
 
-.PHONY: layout extracted test-merge-fingers
+.PHONY: layout extracted test-merge-fingers test-mim-cover
 
 layout: $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout/%.gds)
 
@@ -37,3 +37,7 @@ build/extracted/%_merged.spice: build/layout/%.gds build/netlist/%.spice scripts
 # known netlists through the finger merge
 test-merge-fingers:
 	tclsh tests/test_merge_fingers.tcl
+
+# MIM over each half of the matched pairs and mirrors, and its known answers
+test-mim-cover: build/layout/ctia_amp.gds build/layout/sh_amp.gds
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/test_mim_cover.tcl
