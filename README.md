@@ -139,7 +139,9 @@ The xschem symbols of the kit leave as, ad, ps and pd unset, so the kit's sg13_h
 
 ## Layout
 
-Each drawn leaf comes from its own Tcl script in layout/, which places the kit's device generators and draws every wire itself. The scripts share the drawing procedures of layout/draw.tcl. Magic leaves EXTBlock off rppd, so layout/extblock.py adds it with KLayout after each script has run.
+Each drawn leaf comes from its own Tcl script in layout/, which places the kit's device generators and draws every wire itself. The scripts share the drawing procedures of layout/draw.tcl, which also hold the strip, gate, contact and ring positions of the kit's MOS and rppd generators, so every leaf takes them from one place. Magic leaves EXTBlock off rppd, so layout/extblock.py adds it with KLayout after each script has run.
+
+The halves of the CTIA and S&H input pairs and of both current mirrors lie under MIM alike. `make test` measures this from the GDS with scripts/mim_cover.py (the layer AND of MIM with gate poly over active, for each half) and fails on a difference of more than 1% of a half's gate area. The CTIA pair has all 1000 um² of each half under MIM (Cc over row 0, CB over row 1), and the other three have equal cover.
 
 | Cell | Size | Lines that cross the left and right edges | Other pins |
 |---|---|---|---|
@@ -150,7 +152,7 @@ Each drawn leaf comes from its own Tcl script in layout/, which places the kit's
 
 Only lines that every channel shares cross the left and right edges of a full-pitch cell, each at one height on its own metal, so a neighbour in either orientation joins these lines and nothing else. Every other shape keeps at least half the spacing rule of its layer inside those edges, and tgate and bias_gm keep every shape 0.5 um inside their outlines. The LEF abstract of each cell has its full outline as its size.
 
-The S&H core places the input pair in common centroid with end dummies in one n-well tied to TAIL, the mirror and the stage-2 driver interdigitated, and the tail and output legs as one array of 2u/2u units on one VBP gate line with the hold units in the middle. The MODE switches sit beside the array at the drain side, Cc and CK lie over the output stage, and the bus gate sits at the bottom edge. The CTIA core places its input pair as two rows of 20 fingers of 25u/2u (ABBAABBAAB over BAABBAABBA) with a dummy at each end of both rows, and its mirror as a common-centroid quad of 3u/21u fingers. Cc lies over the pair and the driver, and the VBP decoupling capacitor over the PMOS units. bias_gm places M2's four units about M1 with M5 and M7 beside it, and M3 and M4 side by side in its PMOS column.
+The S&H core places the input pair in common centroid with end dummies in one n-well tied to TAIL, the mirror as ABBA in the middle of the stage-2 driver's row with a dummy beside each M3 drain, and the tail and output legs as one array of 2u/2u units on one VBP gate line with the hold units in the middle. The MODE switches sit beside the array at the drain side, Cc and CK lie over the output stage, and the bus gate sits at the bottom edge. The CTIA core places its input pair as two rows of 20 fingers of 25u/2u (ABBAABBAAB over BAABBAABBA) with a dummy at each end of both rows, in an n-well of its own on VCLAMP_HI, and its mirror as a common-centroid quad of 3u/21u fingers. Cc lies over row 0 of the pair and the driver, and the VBP decoupling capacitor (51.6 um by 25.75 um) over row 1. bias_gm places M2's four units about M1 with M5 and M7 beside it, and M3 and M4 side by side in its PMOS column.
 
 The wires and cuts that carry the high-mode currents of the S&H core (280 uA to 350 uA in the OUT leg from MS2, the OUT track into M5 and stage 2's VSS) follow the kit's current density rule (SG13G2 Process Specification, section 2.15 Maximum Current Densities, given for 11 years at 105 C). Each such joint has two cuts of 0.4 mA each, and each such wire is 0.4 um wide or more, or fed from both ends. The CTIA output stage carries 14 uA at tt, about 20 times less than one cut allows.
 

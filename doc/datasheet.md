@@ -205,7 +205,7 @@ The bottom plate of the CTIA's Miller capacitor faces the input pair, so it is p
 
 ![Drawn CTIA op-amp core](ctia_amp_layout.png)
 
-The drawn CTIA op-amp core, 70 um by 93 um, with the input pair in two rows under Cc and the PMOS units under the VBP decoupling capacitor.
+The drawn CTIA op-amp core, 70 um by 93 um, with the input pair in two rows, row 0 under Cc and row 1 under the VBP decoupling capacitor, and the PMOS units above it.
 
 ![Drawn S&H op-amp core](sh_amp_layout.png)
 
