@@ -9,6 +9,7 @@ set config [file join $root flow config.mk]
 set sdc [file join $root flow mode_seq.sdc]
 set log [file join $work flow.log]
 set cores 2
+fconfigure stdout -buffering line
 
 proc fail {message} {
     puts stderr "seq_flow: $message"

@@ -22,6 +22,7 @@ crossed: $(CROSSED_BENCHES:%=build/crossed/%.runs)
 	@echo "crossed: table in doc/crossed_corners.md"
 
 build/crossed/%.runs: all FORCE
+	$(check_kit)
 	@mkdir -p $(@D)
 	@for corner in $(crossed_$*); do \
 	  echo "crossed: $* at $$corner"; \

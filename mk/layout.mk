@@ -1,7 +1,6 @@
 # Drawn leaf cells
 
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 # cells drawn by layout/CELL.tcl, and those drawn at the full pitch, which are
 # also judged as a row of four
@@ -17,6 +16,7 @@ layout: $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout/%.gds)
 # Magic reads stdin once the script stops, so an error in the script ends the
 # run at end of file, and the log must show the script's last line.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	$(check_kit)
 	@mkdir -p $(@D) build/lef
 	@rm -f $@ build/lef/$*.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1; \
@@ -25,12 +25,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 
 # place four copies of a full-pitch cell side by side
 build/layout/%_row.gds: build/layout/%.gds spice/%_row.spice layout/row.py
+	$(check_kit)
 	$(PYTHON_EXE) layout/row.py $* $(PITCH) || { rm -f $@; exit 1; }
 
 extracted: $(DRAWN:%=build/extracted/%_merged.spice)
 
 # extract a cell with Magic, then merge its parallel fingers for the channel benches
 build/extracted/%_merged.spice: build/layout/%.gds build/netlist/%.spice scripts/merge_fingers.tcl
+	$(check_kit)
 	signoff extract signoff/$*.toml $*
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 

@@ -7,6 +7,7 @@ LINE_CORNERS := tt ss_cold ff_hot
 
 # fit the model at one corner through its bench
 build/line/%.params: all FORCE
+	$(check_kit)
 	@mkdir -p $(@D)
 	@rm -f $(MODEL_RUNS)/$*/model.params
 	set -o pipefail; signoff sim signoff/channel.toml model --corner $* --samples 0 | tee build/line/$*.fit.log
