@@ -135,9 +135,9 @@ test replace {the table goes between the markers, the rest stays} -body {
 
 Text before the table.
 
-$begin_marker
+[begin_marker "electrical table"]
 | new | table |
-$end_marker
+[end_marker "electrical table"]
 
 Text after the table.
 "
@@ -147,6 +147,126 @@ test no-markers {a document without the markers fails} -body {
     file copy -force no_markers.md $document
     replace_table $document "| new | table |"
 } -returnCodes error -match glob -result {*has no pair of table markers}
+
+test plain-numbers {numbers in plain notation, four digits or every digit of a whole number} -body {
+    lmap value {49396 49396.4 2.228e-05 0.0006131 351.0 42.81 -3.46 9.99996 0 -0.00001} {number $value}
+} -result {49396 49396 0.00002228 0.0006131 351 42.81 -3.46 10 0 -0.00001}
+
+# a whole run: the channel's values and run folders, and one leaf
+set run [file join $cases run]
+
+proc run_tables_of {{window 52} {line 434}} {
+    global run
+    lindex [run_tables [file join $run signoff] "the test run" [file join $run channel.toml] \
+        [file join $run pending] [list [file join $run leaf.toml]] $window $line] 0
+}
+
+proc line_of {table start} {
+    foreach line [split $table \n] {
+        if {[string match "| $start |*" $line]} {
+            return $line
+        }
+    }
+    error "no line $start"
+}
+
+test plain-in-table {a large count and a small figure print in plain notation} -body {
+    set table [dict get [run_tables_of] "electrical table"]
+    list [line_of $table seq_checks] [line_of $table startup_match]
+} -result {{| seq_checks | Checks made | at least 100, tt only | 49396 | not held | not held | - | 49396 at tt | configured |} {| startup_match | Bias current against the operating point | at most 3 % | 0.00002228 | 0.0006131 | 0.0001828 | - | 0.0006131 at ss_cold | configured |}}
+
+test leaf-table {the leaf configuration's rows} -body {
+    set table [dict get [run_tables_of] "leaf table"]
+    line_of $table bus_gate_c
+} -result {| bus_gate_c | Open bus gate at BUS | at most 40 fF | 11.1 | 11.4 | 10.9 | - | 11.4 at ss_cold | configured |}
+
+test results-table {the README's table, tt and the worst of each row, leaves after the channel} -body {
+    set table [dict get [run_tables_of] "results table"]
+    set lines [split $table \n]
+    list [lindex $lines 0] [lindex $lines 2] [line_of $table settling] [line_of $table mode_shift_mismatch] \
+        [line_of $table bus_gate_c] [lindex $lines end]
+} -result {{Figures from the test run.} {| Row | Characteristic | Limit | tt | Worst | View |} {| settling | Settling to 1 mV | at most 120 ns | 42.81 | 58.07 at ss_cold | configured |} {| mode_shift_mismatch | Mode-cycle shift over 2 samples | at most 2 mV, 2 samples | 0.0592, sample 1 of 2 | 0.0592 at tt sample 1 | configured |} {| bus_gate_c | Open bus gate at BUS | at most 40 fF | 11.1 | 11.4 at ss_cold | configured |} {| bus_gate_c | Open bus gate at BUS | at most 40 fF | 11.1 | 11.4 at ss_cold | configured |}}
+
+test line-average {hold 10 uA and high 350 uA with MODE high for 52 of 434 cycles} -body {
+    set table [dict get [run_tables_of] "line average"]
+    list [line_of $table "Average over a line, MODE high for 52 of 434 cycles"] \
+        [line_of $table "The average against an op-amp that stays in high-current mode"] \
+        [line_of $table "S&H op-amp current in high-current mode (high_current)"]
+} -result {{| Average over a line, MODE high for 52 of 434 cycles | 50.74 uA |} {| The average against an op-amp that stays in high-current mode | 14.5 % |} {| S&H op-amp current in high-current mode (high_current) | 350 uA |}}
+
+test line-window {a shorter window lowers the average} -body {
+    line_of [dict get [run_tables_of 12 434] "line average"] "Average over a line, MODE high for 12 of 434 cycles"
+} -result {| Average over a line, MODE high for 12 of 434 cycles | 19.4 uA |}
+
+test line-no-fit {a window as long as the line fails} -body {
+    run_tables_of 434 434
+} -returnCodes error -result {a MODE window of 434 cycles in a line of 434 does not fit}
+
+test model-table {each corner's printed figures, the worse direction in both orders} -body {
+    set table [dict get [run_tables_of] "model table"]
+    list [line_of $table "Rising step, transistors (ns)"] [line_of $table "Worse direction of the two (%)"] \
+        [line_of $table "ugf_high_mhz, pm_high_deg"] [line_of $table "offset_high_mv"]
+} -result {{| Rising step, transistors (ns) | 42.82 | 58.07 | 31.4 |} {| Worse direction of the two (%) | 1.13 | 1.96 | 1.49 |} {| ugf_high_mhz, pm_high_deg | 33.9, 82.6 | 29.2, 86.1 | 40.9, 79.8 |} {| offset_high_mv | -3.47 | -2.44 | -4.87 |}}
+
+test offset-table {corners and the range over the samples, given in either order} -body {
+    set table [dict get [run_tables_of] "offset table"]
+    list [lindex [split $table \n] 2] [line_of $table "Read-out against the held value, bias settled (offset_high_mv)"]
+} -result {{| Figure | tt | ss_cold | ff_hot | 2 samples at tt |} {| Read-out against the held value, bias settled (offset_high_mv) | -3.46 | -2.44 | -4.85 | -5.12 to -2.76 |}}
+
+test noise-table {the noise parts at tt} -body {
+    set table [dict get [run_tables_of] "noise table"]
+    list [line_of $table "Total (uV rms)"] [line_of $table "of which 1/f (uV rms)"]
+} -result {{| Total (uV rms) | 253.8 |} {| of which 1/f (uV rms) | 102.4 |}}
+
+test missing-figure {a figure that the bench did not print fails} -body {
+    figure_table [file join $run signoff channel spec] {bench noise points tt samples 0 caption x figures {x {one out_mv}}} "the test run"
+} -returnCodes error -match glob -result {*noise/tt: noise printed no out_mv}
+
+test missing-corner {a corner with no run folder fails} -body {
+    figure_table [file join $run signoff channel spec] {bench noise points {tt ff_hot} samples 0 caption x figures {x {one out_uv}}} "the test run"
+} -returnCodes error -match glob -result {no run folder *noise/ff_hot}
+
+test missing-samples {a table that asks for samples where none ran fails} -body {
+    figure_table [file join $run signoff channel spec] {bench noise points tt samples 1 caption x figures {x {one out_uv}}} "the test run"
+} -returnCodes error -match glob -result {no mismatch samples of noise in *}
+
+test missing-leaf {a leaf with no values fails} -body {
+    run_tables [file join $run signoff] "the test run" [file join $run channel.toml] [file join $run pending] \
+        [list [file join $run leaf.toml] [file join $run absent.toml]] 52 434
+} -returnCodes error -match glob -result {cannot read *absent.toml}
+
+test whole-run {one call writes every table into both documents and names the run} -body {
+    file copy -force [file join $run datasheet.md] [file join $run readme.md] $work
+    set datasheet [file join $work datasheet.md]
+    set readme [file join $work readme.md]
+    exec tclsh [file join $here .. scripts datasheet_table.tcl] --config [file join $run channel.toml] \
+        --pending [file join $run pending] --leaves [file join $run leaf.toml] --window 52 --line 434 \
+        [file join $run signoff] "the CI run at commit 0000000" $datasheet $readme 2>@1
+    set text [read_file $datasheet]
+    list [regexp -all {Figures from the CI run at commit 0000000\.} $text] \
+        [regexp -all {Figures printed by the (model|mode_cycle|noise) bench in the CI run at commit 0000000} $text] \
+        [string match "*an old table*" $text] [string match "*\nText after the tables.\n" $text] \
+        [regexp -all {Figures from the CI run at commit 0000000\.} [read_file $readme]]
+} -result {2 3 0 1 1}
+
+test document-without-markers {a document without any markers fails and nothing is written} -body {
+    file copy -force [file join $run datasheet.md] $work
+    file copy -force no_markers.md [file join $work no_markers.md]
+    set before [read_file [file join $work datasheet.md]]
+    set status [catch {exec tclsh [file join $here .. scripts datasheet_table.tcl] --config [file join $run channel.toml] \
+        --pending [file join $run pending] --leaves [file join $run leaf.toml] --window 52 --line 434 \
+        [file join $run signoff] "the test run" [file join $work datasheet.md] [file join $work no_markers.md] 2>@1} message]
+    list $status [string match "*no_markers.md has no pair of table markers*" $message] \
+        [expr {[read_file [file join $work datasheet.md]] eq $before}]
+} -result {1 1 1}
+
+test table-without-document {a table whose markers are in no document fails} -body {
+    file copy -force [file join $run readme.md] $work
+    catch {exec tclsh [file join $here .. scripts datasheet_table.tcl] --config [file join $run channel.toml] \
+        --pending [file join $run pending] --leaves [file join $run leaf.toml] --window 52 --line 434 \
+        [file join $run signoff] "the test run" [file join $work readme.md] 2>@1} message
+    set message
+} -match glob -result {*no document holds the electrical table markers*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

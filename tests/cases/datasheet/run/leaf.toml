@@ -1,0 +1,30 @@
+# Leaf case for the datasheet tables
+
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 3.0
+temp = -40
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 3.6
+temp = 85
+
+[[spec]]
+name = "bus_gate_c"
+figure = "bus_gate.c_ff"
+cell = "sh_amp"
+max = 40
+unit = "fF"
+about = "Open bus gate at BUS"
