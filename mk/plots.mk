@@ -6,29 +6,32 @@ PLOT_SCRIPTS := scripts/plot_curves.tcl scripts/inl.tcl
 
 .PHONY: plots plot-line test-plots
 
-plots: doc/sh_amp_layout.png doc/ctia_amp_layout.png doc/settle.png doc/mode_cycle.png doc/ctia_inl.png
+LAYOUT_PICTURES := $(DRAWN:%=doc/%_layout.png)
 
-# pictures of the drawn op-amp cores, 8 pixels an um
-layout_size_sh_amp := 560x948
-layout_size_ctia_amp := 560x744
+plots: $(LAYOUT_PICTURES) doc/settle.png doc/mode_cycle.png doc/ctia_inl.png
+
+# pictures of the drawn leaves, 640 pixels on the longer side of each cell
 doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
-	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd cell=$* -rd size=$(layout_size_$*) -rd png=$@
+	$(check_kit)
+	$(PYTHON_EXE) scripts/plot_layout.py $< $* $@ 640
 
 # run a bench for its curves, its corners one after another
 # Each bench gets its own run folder, so make -j2 can run two benches at once.
-# --corner replaces each row's corners, so a row held to tt alone (ctia_current)
-# is judged and missed at the others and signoff exits 1. The data files that
-# the plot script reads decide, and the verdicts are printed.
+# --corner replaces each row's corners, so signoff judges a row held to tt
+# alone (ctia_current) at the others too and exits 1. The data files that the
+# plot script reads decide, and each value's verdict is printed against the
+# row's own corners.
 plot_corners_settle := tt,ss_cold,ff_hot
 plot_corners_ctia_ramp := tt,ss_cold,ff_hot
 plot_corners_mode_cycle := tt
 build/plots/%/spec/values.csv: benches/%.sp $(PLOT_INPUTS)
+	$(check_kit)
 	@mkdir -p build/plots
 	@echo "plots: $* at $(plot_corners_$*)"
 	@signoff sim signoff/channel.toml $* --corner $(plot_corners_$*) --samples 0 -j 1 --out build/plots/$* >build/plots/$*.log 2>&1; \
 	  echo "plots: signoff sim exit status $$?"; \
-	  grep '^row ' build/plots/$*.log; \
 	  test -s $@ || { tail -5 build/plots/$*.log; exit 1; }
+	tclsh scripts/plot_curves.tcl verdicts signoff/channel.toml $@
 
 # draw the curves from the runs' own data files
 doc/settle.png: build/plots/settle/spec/values.csv $(PLOT_SCRIPTS)

@@ -36,4 +36,4 @@ SEQ_GDS := build/seq_flow/results/ihp-sg13g2/mode_seq/base/6_final.gds
 seq-plot:
 	$(check_kit)
 	@test -f $(SEQ_GDS) || { echo "seq-plot: no $(SEQ_GDS), run make seq-flow first"; exit 1; }
-	klayout -zz -r scripts/plot_layout.py -rd gds=$(SEQ_GDS) -rd cell=mode_seq -rd png=doc/seq_flow.png -rd size=600x600
+	$(PYTHON_EXE) scripts/plot_layout.py $(SEQ_GDS) mode_seq doc/seq_flow.png 600

@@ -132,7 +132,7 @@ proc read_values {path config} {
     return $values_cache($key)
 }
 
-proc read_values_file {path config} {
+proc read_values_file {path config {held_only 1}} {
     set lines [split [string trimright [read_file $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not begin with the header row,where,value,unit,netlist"
@@ -173,7 +173,7 @@ proc read_values_file {path config} {
 
         # A run made with --corner judges a row at corners that it is not
         # held to. Leave those values out, as the row's limit does not apply.
-        if {[dict exists $rows $row corners] && $corner ni [dict get $rows $row corners]} {
+        if {$held_only && [dict exists $rows $row corners] && $corner ni [dict get $rows $row corners]} {
             puts stderr "datasheet_table: $row at $where left out, the row is held to [join [dict get $rows $row corners] {, }] only"
             continue
         }

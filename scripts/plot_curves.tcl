@@ -3,6 +3,7 @@
 
 source [file join [file dirname [file normalize [info script]]] inl.tcl]
 source [file join [file dirname [file normalize [info script]]] line_readout.tcl]
+source [file join [file dirname [file normalize [info script]]] datasheet_table.tcl]
 
 namespace eval plot {
     variable width 640
@@ -670,9 +671,44 @@ proc plot_line {output arguments} {
     plot::finish $output
 }
 
+# Verdict of every value of a plot run. The run replaces each row's corners
+# with its own, so a row held to fewer corners is printed as not judged at
+# the others, whatever its value there.
+proc verdicts {config_path values_path} {
+    set config [read_config $config_path]
+    set rows [dict get $config rows]
+    set lines {}
+    foreach {row entries} [read_values_file $values_path $config 0] {
+        set entry [dict get $rows $row]
+        set unit [expr {[dict exists $entry unit] ? " [dict get $entry unit]" : ""}]
+        foreach value $entries {
+            set corner [dict get $value corner]
+            set figure "[number [dict get $value value]]$unit"
+            if {[dict exists $entry corners] && $corner ni [dict get $entry corners]} {
+                set verdict "not judged, the row is judged at [join [dict get $entry corners] {, }] only"
+            } else {
+                set missed [expr {[dict exists $entry max] ? [dict get $value value] > [dict get $entry max] \
+                    : [dict get $value value] < [dict get $entry min]}]
+                set verdict "[expr {$missed ? "missed" : "met"}] ([limit_text $entry])"
+            }
+            lappend lines "row $row at [dict get $value where]: $figure, $verdict"
+        }
+    }
+    if {$lines eq ""} {
+        error "$values_path holds no values"
+    }
+    return $lines
+}
+
 proc main {arguments} {
+    if {[lindex $arguments 0] eq "verdicts" && [llength $arguments] == 3} {
+        foreach line [verdicts {*}[lrange $arguments 1 end]] {
+            puts "plots: $line"
+        }
+        return
+    }
     if {[llength $arguments] < 3} {
-        error "usage: plot_curves.tcl settle|mode_cycle|inl|line OUTPUT.png DATA..."
+        error "usage: plot_curves.tcl settle|mode_cycle|inl|line OUTPUT.png DATA..., or plot_curves.tcl verdicts CONFIG VALUES_CSV"
     }
     set arguments [lassign $arguments kind output]
     switch -- $kind {

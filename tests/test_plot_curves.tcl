@@ -129,6 +129,126 @@ test plot-unknown {an unknown plot fails} -body {
     main [list scatter [file join $work scatter.png] tt=[case line_tt.csv]]
 } -returnCodes error -result {unknown plot scatter}
 
+test verdicts {a row judged at tt only is not judged at the other corners, whatever its value} -body {
+    verdicts [case verdicts.toml] [case verdicts.csv]
+} -result {{row ctia_current at tt: 26.58 uA, met (at most 28 uA, tt only)} {row ctia_current at ss_cold: 19.9 uA, not judged, the row is judged at tt only} {row ctia_current at ff_hot: 36 uA, not judged, the row is judged at tt only} {row ctia_inl at tt: 0.002819 %, met (at most 0.1 %)} {row ctia_inl at ss_cold: 0.1204 %, missed (at most 0.1 %)} {row ctia_inl at ff_hot: 0.00521 %, met (at most 0.1 %)} {row ctia_pm at tt: 70.04 deg, met (at least 55 deg)} {row ctia_pm at ss_cold: 54.2 deg, missed (at least 55 deg)} {row ctia_pm at ff_hot: 66.25 deg, met (at least 55 deg)}}
+
+foreach {name file message} {
+    verdicts-short verdicts_short.csv {*line 2 has 4 fields, not 5}
+    verdicts-corner verdicts_corner.csv {*line 2 holds where sf_hot, which does not parse}
+    verdicts-empty verdicts_empty.csv {*holds no values}
+    verdicts-missing absent.csv {cannot read *}
+} {
+    test $name "a garbled, empty or missing values file fails ($file)" -body {
+        verdicts [case verdicts.toml] [case $file]
+    } -returnCodes error -match glob -result $message
+}
+
+test verdicts-command {the verdicts print through main with the plots prefix} -body {
+    exec tclsh [file join $here .. scripts plot_curves.tcl] verdicts [case verdicts.toml] [case verdicts.csv] 2>@1
+} -match glob -result {plots: row ctia_current at tt: 26.58 uA, met*plots: row ctia_current at ff_hot: 36 uA, not judged, the row is judged at tt only*}
+
+# Layout pictures: a small cell drawn here with KLayout, its pins crowded at
+# the bottom edge, a rail across the left edge and one pin inside.
+set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set picture_script [file join $here .. scripts plot_layout.py]
+
+proc small_layout {path labels} {
+    set script {
+import sys
+import klayout.db as db
+path, labels = sys.argv[1], sys.argv[2] == "1"
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("pins")
+metal1, metal3, metal4 = layout.layer(8, 0), layout.layer(30, 0), layout.layer(50, 0)
+cell.shapes(metal1).insert(db.DBox(0, 0, 20, 10))
+cell.shapes(metal4).insert(db.DBox(0, 1, 20, 2))
+for x in (9, 9.5, 10):
+    cell.shapes(metal3).insert(db.DBox(x - 0.1, 0, x + 0.1, 3))
+cell.shapes(metal3).insert(db.DBox(14.5, 5.5, 15.5, 6.5))
+if labels:
+    cell.shapes(layout.layer(50, 25)).insert(db.DText("VSS", db.DTrans(db.DVector(10, 1.5))))
+    for name, x in (("SEL", 9), ("SEL_B", 9.5), ("MODE_B", 10)):
+        cell.shapes(layout.layer(30, 25)).insert(db.DText(name, db.DTrans(db.DVector(x, 0.1))))
+    cell.shapes(layout.layer(30, 25)).insert(db.DText("OUT", db.DTrans(db.DVector(15, 6))))
+layout.write(path)
+}
+    exec $::python -c $script $path $labels
+}
+
+# label boxes and the outline, in pixels, from the script's report
+proc picture_boxes {output} {
+    set labels {}
+    set outline {}
+    foreach line [split $output \n] {
+        if {[regexp {^plot_layout: label (\S+) (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> name edge left top right bottom]} {
+            dict set labels $name [list $edge $left $top $right $bottom]
+        } elseif {[regexp {^plot_layout: outline (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> left top right bottom]} {
+            set outline [list $left $top $right $bottom]
+        }
+    }
+    return [list $labels $outline]
+}
+
+proc boxes_meet {a b} {
+    lassign $a left top right bottom
+    lassign $b other_left other_top other_right other_bottom
+    expr {$left < $other_right && $other_left < $right && $top < $other_bottom && $other_top < $bottom}
+}
+
+test layout-picture {labels outside the outline, apart from each other, in a small picture} -body {
+    set gds [file join $work pins.gds]
+    set png [file join $work pins.png]
+    file delete $png
+    small_layout $gds 1
+    set output [exec $python $picture_script $gds pins $png 400 2>@1]
+    lassign [picture_boxes $output] labels outline
+    lassign [exec identify -format "%w %h" $png] width height
+    set edges [dict map {name box} $labels {lindex $box 0}]
+    set outside 1
+    set inside 1
+    dict for {name box} $labels {
+        if {[boxes_meet [lrange $box 1 end] $outline]} {
+            set outside 0
+        }
+        lassign [lrange $box 1 end] left top right bottom
+        if {$left < 0 || $top < 0 || $right > $width || $bottom > $height} {
+            set inside 0
+        }
+    }
+    set apart 1
+    set names [dict keys $labels]
+    foreach a $names {
+        foreach b $names {
+            if {$a ne $b && [boxes_meet [lrange [dict get $labels $a] 1 end] [lrange [dict get $labels $b] 1 end]]} {
+                set apart 0
+            }
+        }
+    }
+    list $edges $outside $apart $inside [expr {$width >= 400 && $height >= 200}] [expr {[file size $png] < 300000}]
+} -result {{VSS left SEL bottom SEL_B bottom MODE_B bottom OUT top} 1 1 1 1 1}
+
+test layout-bottom-order {pins crowded at an edge keep their order} -body {
+    lassign [picture_boxes [exec $python $picture_script [file join $work pins.gds] pins [file join $work pins.png] 400 2>@1]] labels
+    set lefts [lmap name {SEL SEL_B MODE_B} {lindex [dict get $labels $name] 1}]
+    expr {[lindex $lefts 0] < [lindex $lefts 1] && [lindex $lefts 1] < [lindex $lefts 2]}
+} -result 1
+
+test layout-no-labels {a cell without pin labels fails} -body {
+    set gds [file join $work bare.gds]
+    small_layout $gds 0
+    exec $python $picture_script $gds pins [file join $work bare.png] 400 2>@1
+} -returnCodes error -match glob -result {*pins has no pin labels*}
+
+test layout-no-cell {a cell that the layout does not hold fails} -body {
+    exec $python $picture_script [file join $work pins.gds] other [file join $work other.png] 400 2>@1
+} -returnCodes error -match glob -result {*holds no cell other*}
+
+test layout-no-file {a missing layout fails} -body {
+    exec $python $picture_script [file join $work absent.gds] pins [file join $work absent.png] 400 2>@1
+} -returnCodes error -match glob -result {*no layout *absent.gds*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
