@@ -75,3 +75,10 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **CTIA ramp refused after the first extraction.** The output fell 5.2 mV when the high limiter engaged at tt, against the 5 mV that the ramp check allows (2.8 mV on the schematic). NH carried 29 fF of wiring against its 2 fF estimate, because it ran from MRH to MAH across the cell. MRH, MDBH, MAH and MBH moved beside the pull-up row, and MOH became seven 2u fingers, which brought NH to 10.8 fF and the fall back to 2.8 mV at tt.
 - **The noise bench lost the CTIA input pair.** Magic does not keep instance names, so the extracted core had no xamp.xm1 for the 1/f part. The finger merge now names a merged group after the one schematic transistor that it matches.
 - **A gain error of 0.34% from the CTIA layout.** With every leaf extracted, channel_short read 10.6 mV at ff_hot against 6.8 mV in the first version, and the error moved with the sign of the output swing. The bottom plate of Cc (Metal5, on OUT) lay over the input pair's gates and coupled 6.7 fF from INN to OUT, in parallel with the 2 pF Cint. Cc was turned over, so its bottom plate is on CZ, which sits near X and hardly moves while the output ramps. INN now couples 1.7 fF to OUT.
+
+## Build and documents
+
+- **The build wrote into HOME.** The netlist rule made $HOME/.xschem, so `make all` stopped with an empty HOME for a user who is not root and wrote /.xschem as root. The Makefile now gives every tool a home and a temporary folder inside build/, and `make test-build` runs `make all` with HOME and TMPDIR on a locked empty folder.
+- **A wrong PDK_ROOT was never named.** On a built tree with PDK_ROOT=/nokit, Magic stopped with an empty cifinput section. Every recipe that reads the kit now checks PDK_ROOT first and names it.
+- **Figures typed twice drifted apart.** The README and the datasheet gave the line average as 50.9 uA and 50.8 uA, and the model table came from an older run than the text beside it. `make datasheet` now writes every table of run figures in both documents from one run, and the text refers to the tables.
+- **KLayout's annotation font is not in pixels.** A default-font-size of 14 drew letters 28 pixels high, and every size above 6 draws the same. The layout pictures use size 2, about 11 pixels a letter, and place their labels by that width.
