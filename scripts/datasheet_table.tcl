@@ -97,9 +97,6 @@ proc finish_entry {path config section entry} {
             if {![dict exists $entry min] && ![dict exists $entry max]} {
                 error "$path: row $name has neither min nor max"
             }
-            if {[dict exists $entry min] && [dict exists $entry max]} {
-                error "$path: row $name has both min and max, which this table does not rank"
-            }
             if {[dict exists [dict get $config rows] $name]} {
                 error "$path: row $name is given twice"
             }
@@ -183,12 +180,21 @@ proc read_values_file {path config {held_only 1}} {
     return $values
 }
 
+# distance of a value inside its limits, negative outside
+proc margin {row_entry value} {
+    set margins {}
+    if {[dict exists $row_entry min]} {
+        lappend margins [expr {$value - [dict get $row_entry min]}]
+    }
+    if {[dict exists $row_entry max]} {
+        lappend margins [expr {[dict get $row_entry max] - $value}]
+    }
+    return [::tcl::mathfunc::min {*}$margins]
+}
+
 # the worse of two values for a row, the first on a tie
 proc worse {row_entry a b} {
-    if {[dict exists $row_entry max]} {
-        return [expr {$b > $a}]
-    }
-    return [expr {$b < $a}]
+    return [expr {[margin $row_entry $b] < [margin $row_entry $a]}]
 }
 
 # worst entry of a list, or an empty string for an empty list
@@ -222,7 +228,9 @@ proc number {value} {
 
 proc limit_text {entry} {
     set unit [expr {[dict exists $entry unit] ? " [dict get $entry unit]" : ""}]
-    if {[dict exists $entry max]} {
+    if {[dict exists $entry max] && [dict exists $entry min]} {
+        set text "from [number [dict get $entry min]] to [number [dict get $entry max]]$unit"
+    } elseif {[dict exists $entry max]} {
         set text "at most [number [dict get $entry max]]$unit"
     } else {
         set text "at least [number [dict get $entry min]]$unit"

@@ -687,8 +687,7 @@ proc verdicts {config_path values_path} {
             if {[dict exists $entry corners] && $corner ni [dict get $entry corners]} {
                 set verdict "not judged, the row is judged at [join [dict get $entry corners] {, }] only"
             } else {
-                set missed [expr {[dict exists $entry max] ? [dict get $value value] > [dict get $entry max] \
-                    : [dict get $value value] < [dict get $entry min]}]
+                set missed [expr {[margin $entry [dict get $value value]] < 0}]
                 set verdict "[expr {$missed ? "missed" : "met"}] ([limit_text $entry])"
             }
             lappend lines "row $row at [dict get $value where]: $figure, $verdict"

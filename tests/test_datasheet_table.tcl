@@ -180,12 +180,17 @@ test leaf-table {the leaf configuration's rows} -body {
     line_of $table bus_gate_c
 } -result {| bus_gate_c | Open bus gate at BUS | at most 40 fF | 11.1 | 11.4 | 10.9 | - | 11.4 at ss_cold | configured |}
 
+test two-sided {a row with both limits is worst where it comes closest to either, in both orders} -body {
+    set table [dict get [run_tables_of] "leaf table"]
+    list [line_of $table injection_low] [line_of $table injection_high]
+} -result {{| injection_low | Injected charge, worst below zero | from -2 to 2 fC | 0.19 | -1.5 | 1.2 | - | -1.5 at ss_cold | configured |} {| injection_high | Injected charge, worst above zero | from -2 to 2 fC | 1.5 | -0.4 | -1.2 | - | 1.5 at tt | configured |}}
+
 test results-table {the README's table, tt and the worst of each row, leaves after the channel} -body {
     set table [dict get [run_tables_of] "results table"]
     set lines [split $table \n]
     list [lindex $lines 0] [lindex $lines 2] [line_of $table settling] [line_of $table mode_shift_mismatch] \
         [line_of $table bus_gate_c] [lindex $lines end]
-} -result {{Figures from the test run.} {| Row | Characteristic | Limit | tt | Worst | View |} {| settling | Settling to 1 mV | at most 120 ns | 42.81 | 58.07 at ss_cold | configured |} {| mode_shift_mismatch | Mode-cycle shift over 2 samples | at most 2 mV, 2 samples | 0.0592, sample 1 of 2 | 0.0592 at tt sample 1 | configured |} {| bus_gate_c | Open bus gate at BUS | at most 40 fF | 11.1 | 11.4 at ss_cold | configured |} {| bus_gate_c | Open bus gate at BUS | at most 40 fF | 11.1 | 11.4 at ss_cold | configured |}}
+} -result {{Figures from the test run.} {| Row | Characteristic | Limit | tt | Worst | View |} {| settling | Settling to 1 mV | at most 120 ns | 42.81 | 58.07 at ss_cold | configured |} {| mode_shift_mismatch | Mode-cycle shift over 2 samples | at most 2 mV, 2 samples | 0.0592, sample 1 of 2 | 0.0592 at tt sample 1 | configured |} {| bus_gate_c | Open bus gate at BUS | at most 40 fF | 11.1 | 11.4 at ss_cold | configured |} {| injection_high | Injected charge, worst above zero | from -2 to 2 fC | 1.5 | 1.5 at tt | configured |}}
 
 test line-average {hold 10 uA and high 350 uA with MODE high for 52 of 434 cycles} -body {
     set table [dict get [run_tables_of] "line average"]

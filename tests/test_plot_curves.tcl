@@ -131,7 +131,7 @@ test plot-unknown {an unknown plot fails} -body {
 
 test verdicts {a row judged at tt only is not judged at the other corners, whatever its value} -body {
     verdicts [case verdicts.toml] [case verdicts.csv]
-} -result {{row ctia_current at tt: 26.58 uA, met (at most 28 uA, tt only)} {row ctia_current at ss_cold: 19.9 uA, not judged, the row is judged at tt only} {row ctia_current at ff_hot: 36 uA, not judged, the row is judged at tt only} {row ctia_inl at tt: 0.002819 %, met (at most 0.1 %)} {row ctia_inl at ss_cold: 0.1204 %, missed (at most 0.1 %)} {row ctia_inl at ff_hot: 0.00521 %, met (at most 0.1 %)} {row ctia_pm at tt: 70.04 deg, met (at least 55 deg)} {row ctia_pm at ss_cold: 54.2 deg, missed (at least 55 deg)} {row ctia_pm at ff_hot: 66.25 deg, met (at least 55 deg)}}
+} -result {{row ctia_current at tt: 26.58 uA, met (at most 28 uA, tt only)} {row ctia_current at ss_cold: 19.9 uA, not judged, the row is judged at tt only} {row ctia_current at ff_hot: 36 uA, not judged, the row is judged at tt only} {row ctia_inl at tt: 0.002819 %, met (at most 0.1 %)} {row ctia_inl at ss_cold: 0.1204 %, missed (at most 0.1 %)} {row ctia_inl at ff_hot: 0.00521 %, met (at most 0.1 %)} {row ctia_pm at tt: 70.04 deg, met (at least 55 deg)} {row ctia_pm at ss_cold: 54.2 deg, missed (at least 55 deg)} {row ctia_pm at ff_hot: 66.25 deg, met (at least 55 deg)} {row injection at tt: 0.19 fC, met (from -2 to 2 fC)} {row injection at ss_cold: -2.5 fC, missed (from -2 to 2 fC)} {row injection at ff_hot: 2.1 fC, missed (from -2 to 2 fC)}}
 
 foreach {name file message} {
     verdicts-short verdicts_short.csv {*line 2 has 4 fields, not 5}

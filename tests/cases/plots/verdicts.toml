@@ -39,3 +39,11 @@ figure = "ctia_loop.pm_deg"
 min = 55
 unit = "deg"
 about = "CTIA phase margin"
+
+[[spec]]
+name = "injection"
+figure = "tgate_charge.inject_fc"
+min = -2
+max = 2
+unit = "fC"
+about = "Injected charge"

@@ -28,3 +28,21 @@ cell = "sh_amp"
 max = 40
 unit = "fF"
 about = "Open bus gate at BUS"
+
+[[spec]]
+name = "injection_low"
+figure = "tgate_charge.inject_fc"
+cell = "tgate"
+min = -2
+max = 2
+unit = "fC"
+about = "Injected charge, worst below zero"
+
+[[spec]]
+name = "injection_high"
+figure = "tgate_charge.inject_fc"
+cell = "tgate"
+min = -2
+max = 2
+unit = "fC"
+about = "Injected charge, worst above zero"
