@@ -232,11 +232,11 @@ The Line read-out on the model document lists every parameter and the limits of 
 
 ### Line read-out
 
-`make line` fits the model at tt, ss_cold and ff_hot and reads out a whole line of 384 slots on it, with the line timing above and held levels across 0.5 V to 2.5 V that include full-scale steps between neighbouring slots. The bus is read at the end of each slot and compared with the held value. The figures of the last run, which `make line` writes with its commit, are in the Line read-out on the model document (doc/line_readout.md).
+`make line` fits the model at tt, ss_cold and ff_hot and reads out a whole line of 384 slots on it, with the line timing above and held levels across 0.5 V to 2.5 V that include full-scale steps between neighbouring slots. The bus is read at the end of each slot and compared with the held value. The figures of the last run are in the Line read-out on the model document (doc/line_readout.md), which `make line` writes together with this picture.
 
 ![Read-out error over a line on the model](line_readout.png)
 
-Read-out error of every slot of a line against its held value, on the model with the parameters of each corner, from the run of `make line` that doc/line_readout.md names.
+Read-out error of every slot of a line against its held value, on the model with the parameters of each corner, from the same run of `make line` as the Line read-out on the model document.
 
 ## Sequencer
 
