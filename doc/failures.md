@@ -80,3 +80,10 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 
 - **The CTIA pair's ring fed the high limiter's wells.** With the pair's n-well moved from VDD to VCLAMP_HI, MOH, MDH and MRH lost their only VDD path, which ran through the pair's ring. They now take VDD from the rail down a Metal3 riser at the right and along a Metal4 strap under the OUT line.
 - **M1.b and M2.b at the new ties.** The first VCLAMP_HI tie landed a Metal2 pad 0.07 um from the INP gate line along the bottom of the pair's ring, and the MRH stack left a 0.05 um Metal1 notch under its ring. The VCLAMP_HI tie now lands at the ring's lower right corner, beyond the end of the gate line, and the MRH stack sits on the corner of its ring.
+
+## Build and documents
+
+- **The build wrote into HOME.** The netlist rule made $HOME/.xschem, so `make all` stopped with an empty HOME for a user who is not root and wrote /.xschem as root. The Makefile now gives every tool a home and a temporary folder inside build/, and `make test-build` runs `make all` with HOME and TMPDIR on a locked empty folder.
+- **A wrong PDK_ROOT was never named.** On a built tree with PDK_ROOT=/nokit, Magic stopped with an empty cifinput section. Every recipe that reads the kit now checks PDK_ROOT first and names it.
+- **Figures typed twice drifted apart.** The README and the datasheet gave the line average as 50.9 uA and 50.8 uA, and the model table came from an older run than the text beside it. `make datasheet` now writes every table of run figures in both documents from one run, and the text refers to the tables.
+- **KLayout's annotation font is not in pixels.** A default-font-size of 14 drew letters 28 pixels high, and every size above 6 draws the same. The layout pictures use size 2, about 11 pixels a letter, and place their labels by that width.
