@@ -21,13 +21,13 @@ C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
 T {8 units: 8 uA tail} 130 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=M1 l=2u w=500u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=PX}
 C {lab_pin.sym} -20 -160 0 0 {name=l7 lab=INP}
 C {lab_pin.sym} 20 -160 0 1 {name=l8 lab=VCLAMP_HI}
 T {1000 um2 each: white and 1/f noise} 130 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -20 0 0 {name=M2 l=2u w=500u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l9 lab=TAIL}
-C {lab_pin.sym} 20 10 0 1 {name=l10 lab=D3}
+C {lab_pin.sym} 20 10 0 1 {name=l10 lab=PD}
 C {lab_pin.sym} -20 -20 0 0 {name=l11 lab=INN}
 C {lab_pin.sym} 20 -20 0 1 {name=l12 lab=VCLAMP_HI}
 T {bulk on VCLAMP_HI: a quiet line, so a VDD step does not reach INN} 130 -30 0 0 0.25 0.25 {}
@@ -43,6 +43,18 @@ C {lab_pin.sym} 20 290 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -20 260 0 0 {name=l19 lab=D3}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VSS}
 T {mirror of M3} 130 250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MC1 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l103 lab=PX}
+C {lab_pin.sym} 20 430 0 1 {name=l104 lab=X}
+C {lab_pin.sym} -20 400 0 0 {name=l105 lab=VCLAMP_LO}
+C {lab_pin.sym} 20 400 0 1 {name=l106 lab=VCLAMP_HI}
+T {holds PX at VCLAMP_LO + Vsg, away from D3, which follows VSS} 130 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 540 0 0 {name=MC2 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l107 lab=PD}
+C {lab_pin.sym} 20 570 0 1 {name=l108 lab=D3}
+C {lab_pin.sym} -20 540 0 0 {name=l109 lab=VCLAMP_LO}
+C {lab_pin.sym} 20 540 0 1 {name=l110 lab=VCLAMP_HI}
+T {40u/0.5u: at least 0.12 V across the pair at VRST = 0.5 V, ff_hot} 130 530 0 0 0.25 0.25 {}
 T {second stage} 560 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -300 0 0 {name=M6 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l21 lab=OUT}
