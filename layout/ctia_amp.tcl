@@ -302,9 +302,11 @@ set rows {
     {A B B A A B B A A B}
     {B A A B B A A B B A}
 }
-set pair_track(0) [dict create TAIL 29.0 X 29.6 D3 30.2]
-set pair_track(1) [dict create TAIL 78.8 X 78.2 D3 77.6]
+set pair_track(0) [dict create TAIL 29.0 PX 29.6 PD 30.2]
+set pair_track(1) [dict create TAIL 78.8 PX 78.2 PD 77.6]
 set trunk(TAIL) 10.0
+set trunk(PX) 47.0
+set trunk(PD) 47.6
 set trunk(INP) 0.9
 set inn_low [expr {[gate_y pair0 0 high] - 0.1}]
 set inn_high [expr {[gate_y pair1 0 low] + 0.1}]
@@ -312,17 +314,17 @@ set inn_high [expr {[gate_y pair1 0 low] + 0.1}]
 for {set r 0} {$r < 2} {incr r} {
     set name pair$r
     set tracks $pair_track($r)
-    set drains [dict create X {} D3 {}]
+    set drains [dict create PX {} PD {}]
     set inp_gates {}
     set inn_gates {}
     foreach device [lindex $rows $r] j {0 1 2 3 4 5 6 7 8 9} {
         set k [expr {2 * $j + 2}]
         set fingers [list [expr {2 * $j + 1}] [expr {2 * $j + 2}]]
         if {$device eq "A"} {
-            dict lappend drains X $k
+            dict lappend drains PX $k
             lappend inp_gates {*}$fingers
         } else {
-            dict lappend drains D3 $k
+            dict lappend drains PD $k
             lappend inn_gates {*}$fingers
         }
     }
@@ -382,9 +384,60 @@ via2 $inn_x [expr {($inn_low + $inn_high) / 2.0}]
 vwire m3 $inn_x $inn_low 56.0 0.4
 pin INN m3 [expr {$inn_x - 0.2}] 55.2 [expr {$inn_x + 0.2}] 56.0
 
-# run the X and D3 trunks from the mirror to the pair
-vwire m3 $trunk(X) 4.7 [expr {[dict get $pair_track(1) X] + 0.15}]
-vwire m3 $trunk(D3) 7.4 [expr {[dict get $pair_track(1) D3] + 0.15}]
+# join the drains of both rows
+vwire m3 $trunk(PX) [expr {[dict get $pair_track(0) PX] - 0.15}] [expr {[dict get $pair_track(1) PX] + 0.15}]
+vwire m3 $trunk(PD) [expr {[dict get $pair_track(0) PD] - 0.15}] [expr {[dict get $pair_track(1) PD] + 0.15}]
+
+# Cascodes
+# MC1 (PX to X) and MC2 (PD to D3) as four 10u/0.5u fingers each, side by
+# side right of row 1 with a dummy at each outer end, in rings of their own
+# whose wells merge with the pair's well on VCLAMP_HI. No two fingers of
+# different cascodes can share a strip, because their sources differ.
+puts "ctia_amp: cascodes"
+set casc_y 69.28
+fet mc1 sg13_hv_pmos 55.9 $casc_y 10 0.5 5 1
+fet mc2 sg13_hv_pmos 61.9 $casc_y 10 0.5 5 1
+gate_pads mc1
+gate_pads mc2
+gate_bar mc1 0 low 1 4
+gate_bar mc2 0 low 0 3
+tie_dummy mc1 0 high 0 0
+tie_dummy mc2 0 high 4 5
+
+# tie both rings to the pair's ring on Metal1 as well as through the well
+foreach y {72.0 78.0} {
+    hwire m1 $y [lindex [ring pair1] 2] [lindex [ring mc1] 0] 0.3
+    hwire m1 $y [lindex [ring mc1] 2] [lindex [ring mc2] 0] 0.3
+}
+
+# take PX and PD along the tracks of row 1 to the sources
+set casc_track(X) 71.0
+set casc_track(D3) 71.6
+foreach {net name ks} {PX mc1 {0 1 3 5} PD mc2 {0 2 4 5}} {
+    set y [dict get $pair_track(1) $net]
+    taps $name $ks $y
+    hwire m2 $y [expr {$trunk($net) - 0.15}] [expr {[strip_x $name 5] + 0.15}]
+}
+
+# run the X and D3 trunks from the mirror to the drains
+foreach {net name ks} {X mc1 {2 4} D3 mc2 {1 3}} {
+    set y $casc_track($net)
+    taps $name $ks $y
+    hwire m2 $y [expr {$trunk($net) - 0.15}] [expr {[strip_x $name [lindex $ks end]] + 0.15}]
+    via2 $trunk($net) $y
+}
+vwire m3 $trunk(X) 4.7 [expr {$casc_track(X) + 0.15}]
+vwire m3 $trunk(D3) 7.4 [expr {$casc_track(D3) + 0.15}]
+
+# VCLAMP_LO up between the cascodes to both gate bars
+set riser(VCLAMP_LO) 61.6
+set gate_low [gate_y mc1 0 low]
+via1 [gate_x mc1 4] $gate_low h
+via1 [gate_x mc2 0] $gate_low h
+hwire m2 $gate_low [expr {[gate_x mc1 4] - 0.15}] [expr {[gate_x mc2 0] + 0.15}]
+up23 $riser(VCLAMP_LO) $gate_low
+vwire m3 $riser(VCLAMP_LO) $line_y(VCLAMP_LO) $gate_low
+via3 $riser(VCLAMP_LO) $line_y(VCLAMP_LO)
 
 # Low limiter pair
 # MAL (two 8u/1u fingers on NL) and MBL (8.5u/1u) in wells tied to TL.
@@ -522,8 +575,9 @@ foreach x {3.0 20.0 38.0} {
 # Supply of the high limiter
 # The wells of MOH, MDH and MRH took VDD through the input pair's ring. They
 # now take it from the VDD rail down a Metal3 riser at the right and along a
-# Metal4 strap under the OUT line.
-set riser(VDD) 64.5
+# Metal4 strap under the OUT line. The riser runs beside the right edge, so no
+# VDD wire lies over one cascode and not the other.
+set riser(VDD) 69.0
 set strap_y 17.4
 via3 $riser(VDD) $vdd_y
 vwire m3 $riser(VDD) $strap_y $vdd_y 0.4
