@@ -628,6 +628,24 @@ hwire m4 $vbp_y $trunk(VBP) 40.2 0.4
 via3 $trunk(VBP) $vbp_y
 pin VBP m4 30.0 [expr {$vbp_y - 0.2}] 31.0 [expr {$vbp_y + 0.2}]
 
+# Gate shield
+# A Metal4 plane on VCLAMP_HI lies between the pair's gates and the bottom
+# plates of Cc (CZ) and CB (VBP). Without it INN coupled 5.1 fF to CZ, which
+# follows VSS through X, and 5.2 fF to VBP, which follows VDD, and a held
+# output moved with either rail. The plane stops 0.6 um (Mn.f) short of the
+# lines that cross it and leaves the INN pin open above. Each piece drops to
+# the pair's ring at its left side.
+puts "ctia_amp: gate shield"
+set shield_x1 1.5
+set shield_x2 55.6
+foreach {y1 y2 y_tie} {27.3 39.2 33.0  40.8 44.2 42.5  45.8 59.2 50.0  60.8 65.2 63.0  66.8 80.4 73.0} {
+    rect m4 $shield_x1 $y1 $shield_x2 $y2
+    stack14 [lindex [ring pair0] 0] $y_tie
+}
+# open the plane over the INN pin
+box values 50.2 54.6 $shield_x2 59.2
+erase m4
+
 # label OUT on its trunk
 pin OUT m3 [expr {$trunk(OUT) - 0.2}] 50.0 [expr {$trunk(OUT) + 0.2}] 51.0
 
