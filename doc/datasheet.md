@@ -89,7 +89,7 @@ The sequencer of group g raises hc 4 cycles before the group's first slot and dr
 
 | Cell | Kind | Content |
 |---|---|---|
-| ctia_amp | xschem, drawn | two-stage Miller op-amp, PMOS input pair of 1000 um² each, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI. Drawn by layout/ctia_amp.tcl |
+| ctia_amp | xschem, drawn | two-stage Miller op-amp, PMOS input pair of 1000 um² each with PMOS cascodes on VCLAMP_LO at its drains, cap_cmim Cc with rppd nulling resistor, output limiters to VCLAMP_LO and VCLAMP_HI. Drawn by layout/ctia_amp.tcl |
 | tgate | xschem, drawn | sg13_hv transmission gate, NMOS 1u/0.45u and PMOS 2u/0.4u, half-size dummies on both sides driven by the opposite phase. Drawn by layout/tgate.tcl |
 | sh_amp | xschem, drawn | two-mode Miller op-amp, PMOS pair at VCM, drain-side MODE switches in the tail and output-stage legs, bus transmission gate (NMOS 10u/0.45u, PMOS 20u/0.4u) without dummies. Drawn by layout/sh_amp.tcl |
 | bias_gm | xschem, drawn | constant-gm beta multiplier with start-up, one output branch for each op-amp at 1 uA. Its rppd resistor is 14 straight segments of 0.5u/19.08u in series, because Magic's generator draws no bends. Drawn by layout/bias_gm.tcl |
@@ -192,7 +192,7 @@ The halves of the CTIA and S&H input pairs and of both current mirrors lie under
 
 Only lines that every channel shares cross the left and right edges of a full-pitch cell, each at one height on its own metal, so a neighbour in either orientation joins these lines by abutment and nothing else. Every other shape keeps at least half the spacing rule of its layer inside those edges, and tgate and bias_gm keep every shape 0.5 um inside their outlines. The LEF abstract of each cell has its full outline as its size. Each full-pitch core is also judged as a row of four copies, the third mirrored, in DRC and LVS against four instances (layout/row.py, spice/sh_amp_row.spice and spice/ctia_amp_row.spice), so a shape that reaches the wrong edge fails.
 
-The S&H core places the input pair in common centroid with end dummies in one n-well tied to TAIL, the mirror as ABBA in the middle of the stage-2 driver's row with a dummy beside each M3 drain, and the tail and output legs as one array of 2u/2u units on one VBP gate line with the hold units in the middle. The MODE switches sit beside the array at the drain side, Cc and CK lie over the output stage, and the bus gate sits at the bottom edge. The CTIA core places its input pair as two rows of 20 fingers of 25u/2u (ABBAABBAAB over BAABBAABBA) with a dummy at each end of both rows, in an n-well of its own on VCLAMP_HI, and its mirror as a common-centroid quad of 3u/21u fingers. Cc lies over row 0 of the pair and the driver, and the VBP decoupling capacitor (51.6 um by 25.75 um) over row 1. bias_gm places M2's four units about M1 with M5 and M7 beside it, and M3 and M4 side by side in its PMOS column.
+The S&H core places the input pair in common centroid with end dummies in one n-well tied to TAIL, the mirror as ABBA in the middle of the stage-2 driver's row with a dummy beside each M3 drain, and the tail and output legs as one array of 2u/2u units on one VBP gate line with the hold units in the middle. The MODE switches sit beside the array at the drain side, Cc and CK lie over the output stage, and the bus gate sits at the bottom edge. The CTIA core places its input pair as two rows of 20 fingers of 25u/2u (ABBAABBAAB over BAABBAABBA) with a dummy at each end of both rows, in an n-well of its own on VCLAMP_HI, and its mirror as a common-centroid quad of 3u/21u fingers. The cascodes MC1 and MC2 (four 10u/0.5u fingers each, with a dummy at the outer end of each) sit side by side to the right of row 1, in rings of their own whose wells merge with the pair's well. Their gates are on VCLAMP_LO, so the pair's drains (PX and PD) stay at VCLAMP_LO plus one source-gate voltage and no longer follow the mirror's diode node D3, which sits one NMOS gate-source voltage above VSS and follows it. This keeps a step of VSS from reaching INN through the gate-drain overlap of M2. Cc lies over row 0 of the pair and the driver, and the VBP decoupling capacitor (51.6 um by 25.75 um) over row 1. A Metal4 plane on VCLAMP_HI lies between the pair's gates and the bottom plates of both capacitors, with gaps for the lines that cross the cell, because those plates follow the rails (CZ follows VSS through X, and VBP follows VDD). bias_gm places M2's four units about M1 with M5 and M7 beside it, and M3 and M4 side by side in its PMOS column.
 
 The wires and cuts of the S&H core that carry the high-mode currents (up to 350 uA in the OUT leg, the OUT track into M5 and stage 2's VSS) follow SG13G2 Process Specification, section 2.15 Maximum Current Densities, which gives 0.4 mA a via and 0.6 mA for a Metal2 to Metal5 wire up to 0.3 um wide, for 11 years at 105 C. Each joint on those paths has two cuts, and each wire is 0.4 um wide or more, or fed from both ends. The CTIA output stage runs far below one cut's current.
 
@@ -202,7 +202,7 @@ The pictures below are drawn by `make plots` from the GDS of `make all` with KLa
 
 ![Drawn CTIA op-amp core](ctia_amp_layout.png)
 
-The drawn CTIA op-amp core, with the input pair in two rows, row 0 under Cc and row 1 under the VBP decoupling capacitor, and the PMOS units above it.
+The drawn CTIA op-amp core, with the input pair in two rows, row 0 under Cc and row 1 under the VBP decoupling capacitor, the cascodes to the right of row 1, the Metal4 shield over both rows, and the PMOS units above it.
 
 ![Drawn S&H op-amp core](sh_amp_layout.png)
 

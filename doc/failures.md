@@ -81,6 +81,12 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **The CTIA pair's ring fed the high limiter's wells.** With the pair's n-well moved from VDD to VCLAMP_HI, MOH, MDH and MRH lost their only VDD path, which ran through the pair's ring. They now take VDD from the rail down a Metal3 riser at the right and along a Metal4 strap under the OUT line.
 - **M1.b and M2.b at the new ties.** The first VCLAMP_HI tie landed a Metal2 pad 0.07 um from the INP gate line along the bottom of the pair's ring, and the MRH stack left a 0.05 um Metal1 notch under its ring. The VCLAMP_HI tie now lands at the ring's lower right corner, beyond the end of the gate line, and the MRH stack sits on the corner of its ring.
 
+## CTIA cascodes
+
+- **The held CTIA output followed VSS.** M2 (500u/2u) has about 94 fF of gate-drain overlap onto the mirror's diode node D3, which sits one NMOS gate-source voltage above VSS and follows it. The charge that this overlap moves can only leave INN through Cint, so a 50 mV rise of VSS moved the held output by -1.71 mV at tt and -1.88 mV at ff_hot (ctia_supply bench on the extracted core of commit c9a3035). PMOS cascodes MC1 and MC2 (40u/0.5u, gates on VCLAMP_LO) now hold the pair's drains at VCLAMP_LO plus one source-gate voltage.
+- **The cascodes' rings were joined to the pair's ring only through the well.** LVS passed, but the LEF check found the VCLAMP_HI pin off its net's Metal1 on the cascodes' rings. Magic joins those rings to the pair's ring through the merged n-well, and the check does not. Two Metal1 links across each gap now join the rings.
+- **The extracted INN still coupled to the rails through the MIM plates.** With the cascodes alone, the extracted core still moved -0.54 mV at tt and -0.60 mV at ff_hot for the VSS step (ctia_supply). The pair's gates lay under the bottom plates of Cc (CZ, which follows VSS through X) and CB (VBP, which follows VDD), and INN coupled 5.1 fF to CZ and 5.2 fF to VBP. A Metal4 plane on VCLAMP_HI between the gates and the plates brings these to 0.6 fF and 0.8 fF, and the VSS step to -0.42 mV at tt and -0.47 mV at ff_hot (ctia_supply on the extracted core). About 0.25 mV of what remains is the 10 fF wire estimate on INN in spice/ctia.spice.
+
 ## Build and documents
 
 - **The build wrote into HOME.** The netlist rule made $HOME/.xschem, so `make all` stopped with an empty HOME for a user who is not root and wrote /.xschem as root. The Makefile now gives every tool a home and a temporary folder inside build/, and `make test-build` runs `make all` with HOME and TMPDIR on a locked empty folder.
