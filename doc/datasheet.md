@@ -28,7 +28,8 @@ Every table of figures below names its run and the view it was simulated on. The
 | DET | analog input | detector node. The reference bolometer Rref connects it to the upper detector bias and the active bolometer Rdet to the lower one. |
 | VRST | reference | CTIA virtual ground and reset level, 1.5 V |
 | VCM | reference | S&H common mode, 1.5 V |
-| VCLAMP_LO, VCLAMP_HI | reference | CTIA output limit levels, 0.35 V and 2.65 V |
+| VCLAMP_LO | reference | CTIA low output limit, 0.35 V. Also the gate bias of the cascodes on the CTIA input pair's drains |
+| VCLAMP_HI | reference | CTIA high output limit, 2.65 V. Also the n-well of the CTIA input pair and the Metal4 shield over it |
 | RST, RST_B | switch clock | CTIA reset switch across Cint |
 | INT, INT_B | switch clock | integration switch from DET |
 | SMP, SMP_B | switch clock | sampling switch from the CTIA output to Ch |
@@ -39,6 +40,8 @@ Every table of figures below names its run and the view it was simulated on. The
 | BUS | analog output | shared output bus, 3 pF as the driving channel sees it |
 
 A switch is closed while its clock is high and its complement low. Drive every clock pair from VDD, non-overlapping. The benches drive each clock through 200 Ohm with 1 ns edges at the corner's supply, and feed VRST, VCM, VCLAMP_LO and VCLAMP_HI through 1 kOhm.
+
+Drive VRST, VCLAMP_LO and VCLAMP_HI from references that are tied to the array's ground at its edge and carry no supply current. The CTIA holds its charge on INN, which couples to VCLAMP_HI through the input pair's n-well and shield (about 126 fF in the extracted core), so a move of VCLAMP_HI while the CTIA holds reaches its output as about 6% of that move. The same references keep the held output off the channel's own rails, which can move by tens of millivolts in the array (row ctia_supply_hold).
 
 ### Group mode driver and sequencer
 
