@@ -7,6 +7,15 @@
 # instance with m, carrying the mean of their junction areas and perimeters,
 # so the totals stay exactly Magic's. Every other line is kept as it is.
 #
+# Magic leaves the body of each poly resistor as a net that only capacitors
+# reach, tied to ground through Rfloat of 1e15 Ohm. That 1e-15 S lies below
+# ngspice's absolute pivot tolerance, and the sparse solver then orders the
+# matrix with several times the fill-in. Each body is folded into its own
+# resistor, found by its coupling to the resistor's two ends: half of each of
+# its capacitors goes to each end, and the Rfloat tie is dropped. A half that
+# lands on the net it came from stays as a capacitor from that net to itself,
+# which carries no current, so the capacitance totals stay Magic's.
+#
 # A merged instance that stands for exactly one transistor of the schematic
 # takes that transistor's name, so benches can pick out its noise (the CTIA
 # input pair, for one). The schematic is the third argument, or else
@@ -50,9 +59,49 @@ if {$schematic eq "" && [regexp -nocase {^\.subckt\s+(\S+)} [lsearch -inline -re
     }
 }
 
+# read a line other than a transistor
+proc read_line {line} {
+    global resistors
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] == 0 || [string index $line 0] in {* .}} {
+        return [list line $line]
+    }
+    switch -nocase -- [string index $line 0] {
+        c {
+            if {[llength $words] != 4} {
+                fail "cannot read the capacitor '$line'"
+            }
+            lassign $words name first second text
+            return [list capacitor [list $name $first $second [value $text]] $line]
+        }
+        r {
+            if {[llength $words] != 4} {
+                fail "cannot read the resistor '$line'"
+            }
+            lassign $words name first second text
+            value $text
+            if {[string match -nocase rfloat* $name]} {
+                if {$second ne "0"} {
+                    fail "$name ties $first to $second, not to ground"
+                }
+                return [list float $first]
+            }
+            return [list line $line]
+        }
+        x {
+            if {[regexp -nocase {^r(ppd|high|sil)$} [lindex $words 4]]} {
+                lappend resistors [lrange $words 0 3]
+            }
+            return [list line $line]
+        }
+    }
+    fail "cannot read the line '$line'"
+}
+
 # group the transistors; the first of each group keeps its place
 set output {}
 set groups [dict create]
+set resistors {}
 set transistors 0
 set ends 0
 foreach line $lines {
@@ -65,7 +114,7 @@ foreach line $lines {
         if {[string match -nocase .ends* $line]} {
             incr ends
         }
-        lappend output [list line $line]
+        lappend output [read_line $line]
         continue
     }
 
@@ -112,6 +161,135 @@ foreach line $lines {
 }
 if {$transistors == 0 || $ends != 1} {
     fail "$source holds $transistors transistors and $ends subcircuit ends"
+}
+
+# find the floating bodies
+set bodies [dict create]
+foreach entry $output {
+    lassign $entry kind content
+    if {$kind eq "float"} {
+        if {[dict exists $bodies [string tolower $content]]} {
+            fail "$content is tied to ground twice"
+        }
+        dict set bodies [string tolower $content] $content
+    }
+}
+
+# check that only capacitors reach a body
+foreach entry $output {
+    lassign $entry kind content
+    switch -- $kind {
+        line {
+            if {[string index $content 0] eq "*"} {
+                continue
+            }
+            set words [regexp -all -inline {\S+} $content]
+            set nets [lrange $words 1 end]
+            set device [lindex $words 0]
+        }
+        group {
+            set nets [lrange $content 1 4]
+            set device [dict get $groups $content name]
+        }
+        default {
+            continue
+        }
+    }
+    foreach net $nets {
+        if {[dict exists $bodies [string tolower $net]]} {
+            fail "the floating net $net is reached by $device, not by capacitors alone"
+        }
+    }
+}
+
+# add up each body's coupling to the nets around it
+set coupling [dict create]
+foreach entry $output {
+    lassign $entry kind content
+    if {$kind ne "capacitor"} {
+        continue
+    }
+    lassign $content name first second capacitance
+    foreach {body other} [list $first $second $second $first] {
+        set body [string tolower $body]
+        set other [string tolower $other]
+        if {[dict exists $bodies $body] && ![dict exists $bodies $other]} {
+            set sum 0.0
+            if {[dict exists $coupling $body,$other]} {
+                set sum [dict get $coupling $body,$other]
+            }
+            dict set coupling $body,$other [expr {$sum + $capacitance}]
+        }
+    }
+}
+
+# match bodies to resistors one to one, strongest coupling first. A candidate
+# couples to both ends, and coupling through the resistor's own bulk net is
+# left out of its score, because every body couples to the substrate below it.
+set candidates {}
+dict for {body net} $bodies {
+    foreach resistor $resistors {
+        lassign $resistor name first second bulk
+        set score 0.0
+        foreach end [list $first $second] {
+            set key $body,[string tolower $end]
+            if {![dict exists $coupling $key]} {
+                set score ""
+                break
+            }
+            if {![string equal -nocase $end $bulk]} {
+                set score [expr {$score + [dict get $coupling $key]}]
+            }
+        }
+        if {$score ne ""} {
+            lappend candidates [list $score $body $name [list $first $second]]
+        }
+    }
+}
+set folds [dict create]
+set taken [dict create]
+set candidates [lsort -real -decreasing -index 0 $candidates]
+foreach candidate $candidates {
+    lassign $candidate score body name pair
+    if {[dict exists $folds $body] || [dict exists $taken $name]} {
+        continue
+    }
+    foreach other $candidates {
+        lassign $other other_score other_body other_name
+        if {$other_score == $score && $other_name eq $name && $other_body ne $body
+                && ![dict exists $folds $other_body]} {
+            fail "the floating nets [dict get $bodies $body] and [dict get $bodies $other_body] lie beside $name alike"
+        }
+    }
+    dict set folds $body $pair
+    dict set taken $name 1
+}
+dict for {body net} $bodies {
+    if {![dict exists $folds $body]} {
+        fail "the floating net $net has no resistor beside it"
+    }
+}
+
+# split a capacitor at each folded body, half to each end of its resistor
+proc fold_capacitor {capacitor} {
+    global folds
+    set parts [list $capacitor]
+    foreach side {1 2} {
+        set next {}
+        foreach part $parts {
+            set net [string tolower [lindex $part $side]]
+            if {![dict exists $folds $net]} {
+                lappend next $part
+                continue
+            }
+            lassign $part name first second capacitance
+            foreach end [dict get $folds $net] suffix {a b} {
+                lappend next [lreplace [list $name$suffix $first $second [expr {$capacitance / 2}]] $side $side $end]
+            }
+        }
+        set parts $next
+    }
+    return $parts
 }
 
 # key a transistor by model, gate, body, both ends, length and total width
@@ -173,12 +351,34 @@ if {$schematic ne ""} {
 
 # write the netlist
 set handle [open $target w]
-puts $handle "[lindex $lines 0], with parallel fingers merged"
+set split 0
+if {[dict size $folds] > 0} {
+    puts $handle "[lindex $lines 0], with parallel fingers merged and resistor bodies folded"
+} else {
+    puts $handle "[lindex $lines 0], with parallel fingers merged"
+}
 foreach entry [lrange $output 1 end] {
     lassign $entry kind content
-    if {$kind eq "line"} {
-        puts $handle $content
-        continue
+    switch -- $kind {
+        line {
+            puts $handle $content
+            continue
+        }
+        float {
+            continue
+        }
+        capacitor {
+            set parts [fold_capacitor $content]
+            if {[llength $parts] == 1} {
+                puts $handle [lindex $entry 2]
+                continue
+            }
+            incr split
+            foreach part $parts {
+                puts $handle [format "%s %s %s %.8g" {*}$part]
+            }
+            continue
+        }
     }
     lassign $content model drain gate source body
     set group [dict get $groups $content]
@@ -195,4 +395,7 @@ foreach entry [lrange $output 1 end] {
     puts $handle $text
 }
 close $handle
+if {[dict size $folds] > 0} {
+    puts "merge_fingers: resistor bodies folded: [dict size $folds], capacitors split: $split"
+}
 puts "merge_fingers: $transistors transistors into [dict size $groups] instances in $target"

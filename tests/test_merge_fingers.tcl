@@ -7,11 +7,14 @@ set work [file join $root build tests merge]
 file mkdir $work
 
 # merge one case, with a schematic if given, and return the exit status and the merged lines
-proc merge {name {schematic ""}} {
+proc merge {name {schematic ""} {folder ""}} {
     global root cases work
-    set target [file join $work $name.spice]
+    if {$folder eq ""} {
+        set folder $cases
+    }
+    set target [file join $work $name.merged.spice]
     file delete $target
-    set arguments [list [file join $cases $name.spice] $target]
+    set arguments [list [file join $folder $name.spice] $target]
     if {$schematic ne ""} {
         lappend arguments [file join $cases $schematic.spice]
     }
@@ -74,10 +77,72 @@ check "named" [expr {[string match "XMB A G VDD VDD sg13_hv_pmos *" $single] && 
 check "named" [expr {[find $lines X3] ne "" && [find $lines XMC] eq "" && [find $lines XMD] eq ""}] \
     "X3, which two transistors of the schematic would fit, keeps its name"
 
+# add up the capacitance between each pair of nets, a net to itself included
+proc capacitance {lines} {
+    set pairs [dict create]
+    foreach line $lines {
+        if {![string match C* $line]} {
+            continue
+        }
+        lassign $line name first second value
+        set pair [join [lsort [list $first $second]] -]
+        set sum 0.0
+        if {[dict exists $pairs $pair]} {
+            set sum [dict get $pairs $pair]
+        }
+        dict set pairs $pair [expr {$sum + [string map {f e-15} $value]}]
+    }
+    return $pairs
+}
+
+# each body goes to the resistor whose ends it couples to most, once the
+# other bodies have taken theirs: body1 to X1, body2 to X2 (X1 is taken, and
+# the VSS end of X3 does not count), body3 to X3
+set folded {
+    A-B 3.75e-15 A-VSS 2e-15 M-VSS 5e-15 A-M 4.75e-15 B-M 3.5e-15 B-VSS 5.75e-15
+    A-A 1.5e-15 M-M 3.5e-15 B-B 0.75e-15 VSS-VSS 2.5e-15
+}
+
+# write the body case with its devices in the opposite order
+set handle [open [file join $cases bodies.spice]]
+set original [split [string trimright [read $handle] "\n"] "\n"]
+close $handle
+set handle [open [file join $work bodies_reversed.spice] w]
+puts $handle [join [concat [lrange $original 0 1] [lreverse [lrange $original 2 end-1]] [lrange $original end end]] "\n"]
+close $handle
+
+foreach {name folder} [list bodies $cases bodies_reversed $work] {
+    puts "finger merge: resistor bodies folded ($name)"
+    lassign [merge $name "" $folder] status lines
+    check $name [expr {$status == 0}] "exit status $status"
+    check $name [expr {[lsearch -regexp $lines {body|Rfloat}] < 0}] "no body net or Rfloat tie is left"
+    foreach resistor {"X1 A M VSS rppd" "X2 M B VSS rppd" "X3 B VSS VSS rppd"} {
+        check $name [expr {[lsearch -glob $lines "$resistor *"] >= 0}] "$resistor is kept"
+    }
+    check $name [expr {[find $lines C0] eq "C0 A B 1f"}] "a capacitor without a body is kept as it was"
+    check $name [expr {[find $lines C2a] eq "C2a A A 1.5e-15" && [find $lines C2b] eq "C2b A M 1.5e-15"}] \
+        "half of C2 goes to each end of X1"
+    set pairs [capacitance $lines]
+    set total 0.0
+    dict for {pair value} $pairs {
+        set total [expr {$total + $value}]
+    }
+    check $name [expr {abs($total - 33e-15) < 1e-21}] "total capacitance [format %.4g $total] F, 33 fF before"
+    check $name [expr {[lsort [dict keys $pairs]] eq [lsort [dict keys $folded]]}] \
+        "capacitors join exactly the expected pairs: [lsort [dict keys $pairs]]"
+    dict for {pair value} $folded {
+        set got 0.0
+        if {[dict exists $pairs $pair]} {
+            set got [dict get $pairs $pair]
+        }
+        check $name [expr {abs($got - $value) < 1e-21}] "$pair [format %.4g $got] F, expected $value"
+    }
+}
+
 puts "finger merge: inputs that must fail"
 lassign [merge named no_such_schematic] status lines
 check "named" [expr {$status != 0 && [llength $lines] == 0}] "a missing schematic is refused, exit status $status"
-foreach name {no_width not_magic} {
+foreach name {no_width not_magic lone_body reached_body garbled_capacitor garbled_tie} {
     lassign [merge $name] status lines
     check $name [expr {$status != 0 && [llength $lines] == 0}] "refused, exit status $status"
 }
