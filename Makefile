@@ -44,7 +44,7 @@ signoff: all
 	done
 
 # measurement scripts and the sequencer
-TESTS := test-netlist test-tgate test-bias-gm test-ctia-gain test-channel-error test-rtl test-startup-meas test-sh test-ctia test-crossed test-bus-gate test-merge-fingers test-flow test-model test-datasheet test-plots
+TESTS := test-netlist test-tgate test-bias-gm test-ctia-gain test-channel-error test-rtl test-startup-meas test-sh test-ctia test-crossed test-bus-gate test-merge-fingers test-channel-netlist test-flow test-model test-datasheet test-plots
 test: $(TESTS)
 
 test-channel-error:

@@ -37,3 +37,18 @@ build/extracted/%_merged.spice: build/layout/%.gds build/netlist/%.spice scripts
 # known netlists through the finger merge
 test-merge-fingers:
 	tclsh tests/test_merge_fingers.tcl
+
+# one netlist of the channel for a user's bench: every drawn leaf as extracted,
+# mode_drv as a schematic, and the SPICE levels above them
+CHANNEL_LEAVES := $(DRAWN:%=build/extracted/%_merged.spice) build/netlist/mode_drv.spice
+
+.PHONY: channel-netlist test-channel-netlist
+
+channel-netlist: build/channel_extracted.spice
+
+build/channel_extracted.spice: $(CHANNEL_LEAVES) $(wildcard spice/*.spice) scripts/channel_netlist.tcl
+	tclsh scripts/channel_netlist.tcl $@ spice/channel.spice $(CHANNEL_LEAVES)
+
+# simulate it in a plain deck against the hold current of sh_current
+test-channel-netlist: build/channel_extracted.spice
+	tclsh tests/test_channel_netlist.tcl

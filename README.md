@@ -81,7 +81,7 @@ You need the IHP SG13G2 PDK under `PDK_ROOT` and the tools below on the PATH. Th
 
 .ci/run installs the Debian packages when they are missing, sets the three defaults above and checks that every other tool is on the PATH before it builds anything.
 
-`make all` netlists the leaf cells, builds the sequencer images, draws every leaf with Magic into build/layout/ (with its LEF abstract in build/lef/, and the rows of four of the full-pitch cells) and extracts each into build/extracted/. `make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after `make test` (.ci/run). `make crossed` runs the crossed corners and rewrites doc/crossed_corners.md.
+`make all` netlists the leaf cells, builds the sequencer images, draws every leaf with Magic into build/layout/ (with its LEF abstract in build/lef/, and the rows of four of the full-pitch cells) and extracts each into build/extracted/. `make channel-netlist` writes build/channel_extracted.spice, the whole channel in one file for a bench of your own: every drawn leaf as extracted, mode_drv as a schematic and the SPICE levels above them. Include it after the kit's models (for example `.lib cornerMOShv.lib mos_tt`, `.lib cornerRES.lib res_typ` and `.lib cornerCAP.lib cap_typ`), and run ngspice with the kit's .spiceinit (libs.tech/ngspice/.spiceinit) in the run folder and `PDK=ihp-sg13g2` set, or an rppd stops with "Unable to find definition of model". `make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after `make test` (.ci/run). `make crossed` runs the crossed corners and rewrites doc/crossed_corners.md.
 
 | Target | What it does |
 |---|---|
@@ -89,6 +89,7 @@ You need the IHP SG13G2 PDK under `PDK_ROOT` and the tools below on the PATH. Th
 | `make model-params` | fits the model at tt and rewrites model/sh_tt.params, which the sequencer's bench reads |
 | `make plots` | runs settle, mode_cycle and ctia_ramp for their curves and redraws the datasheet's plots and the layout picture |
 | `make seq-flow`, `make seq-plot` | takes mode_seq through the stock flow into build/seq_flow, and draws doc/seq_flow.png from it |
+| `make test-channel-netlist` | simulates build/channel_extracted.spice in a plain ngspice deck at tt and checks the hold-mode S&H op-amp current against sh_current's 9.98 uA within 1% |
 | `make datasheet DATASHEET_RUN="..."` | rewrites the electrical table of doc/datasheet.md from a whole run's values (build/signoff/channel/spec/values.csv) |
 
 The datasheet, doc/datasheet.md, is the user guide of the channel.
@@ -135,7 +136,7 @@ Each block's shortest bench was also run once at the crossings of supply, temper
 | mode_seq | SystemVerilog | raises HC 4 cycles before the group's first slot and drops it at the end of its last slot |
 | sh_model | SystemVerilog model | real-number model of the S&H on the bus: charge sharing at SEL closure, slew and overshoot of each step direction, two poles and the high-current offset, read from a parameter file |
 
-The xschem symbols of the kit leave as, ad, ps and pd unset, so the kit's sg13_hv subcircuits compute the junction areas from w and ng. The drawn leaves (ctia_amp, sh_amp, tgate, bias_gm) carry no estimated wire loads, because every bench simulates them as Magic extracts them (capacitance only), with their equal parallel fingers merged by scripts/merge_fingers.tcl. The 408 single fingers of sh_amp alone slow a transient about 20 times. mode_drv is not drawn yet and keeps its cparasitic wire loads, and the SPICE levels keep their estimates of the wires between blocks.
+The xschem symbols of the kit leave as, ad, ps and pd unset, so the kit's sg13_hv subcircuits compute the junction areas from w and ng. The drawn leaves (ctia_amp, sh_amp, tgate, bias_gm) carry no estimated wire loads, because every bench simulates them as Magic extracts them (capacitance only), with their equal parallel fingers merged by scripts/merge_fingers.tcl. The 408 single fingers of sh_amp alone slow a transient about 20 times. The same script folds each rppd body, which Magic leaves as a net tied to ground through 1e15 Ohm, into its own resistor, half of each of its capacitors to each end, because that tie slows the sparse solver. mode_drv is not drawn yet and keeps its cparasitic wire loads, and the SPICE levels keep their estimates of the wires between blocks.
 
 ## Layout
 
