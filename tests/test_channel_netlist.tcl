@@ -87,6 +87,16 @@ foreach {name top leaves} {
     check $name [expr {$status != 0 && [llength $lines] == 0}] "refused: [lsearch -inline [split $log \n] *error:*]"
 }
 
+set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+set env(PDK_ROOT) /nokit
+lassign [generate no_kit top.spice {leaf_magic.spice leaf_xschem.spice}] status lines log
+check no_kit [expr {$status != 0 && [llength $lines] == 0}] "refused: [lsearch -inline [split $log \n] *error:*]"
+if {$kit_root eq ""} {
+    unset env(PDK_ROOT)
+} else {
+    set env(PDK_ROOT) $kit_root
+}
+
 puts "channel netlist: the judge of the deck's figure"
 foreach {name pass} {good.log 1 missing.log 0 half.log 0 double.log 0 garbled.log 0 no_such.log 0} {
     lassign [judge [file join $cases $name]] ok text
