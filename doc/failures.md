@@ -75,3 +75,31 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **CTIA ramp refused after the first extraction.** The output fell 5.2 mV when the high limiter engaged at tt, against the 5 mV that the ramp check allows (2.8 mV on the schematic). NH carried 29 fF of wiring against its 2 fF estimate, because it ran from MRH to MAH across the cell. MRH, MDBH, MAH and MBH moved beside the pull-up row, and MOH became seven 2u fingers, which brought NH to 10.8 fF and the fall back to 2.8 mV at tt.
 - **The noise bench lost the CTIA input pair.** Magic does not keep instance names, so the extracted core had no xamp.xm1 for the 1/f part. The finger merge now names a merged group after the one schematic transistor that it matches.
 - **A gain error of 0.34% from the CTIA layout.** With every leaf extracted, channel_short read 10.6 mV at ff_hot against 6.8 mV in the first version, and the error moved with the sign of the output swing. The bottom plate of Cc (Metal5, on OUT) lay over the input pair's gates and coupled 6.7 fF from INN to OUT, in parallel with the 2 pF Cint. Cc was turned over, so its bottom plate is on CZ, which sits near X and hardly moves while the output ramps. INN now couples 1.7 fF to OUT.
+
+## Simulation time
+
+- **Extracted benches slowed by floating resistor bodies.** Magic leaves the body of each rppd as a net that only capacitors reach, tied to ground through Rfloat of 1e15 Ohm (14 in bias_gm, one each in ctia_amp and sh_amp). Its 1e-15 S lies below ngspice's absolute pivot tolerance, and the sparse solver then orders the matrix with about three times the fill-in: the first 3 us of channel_short at tt gave 4715 fill-in terms against 1517 with the bodies folded (`.option acct`, 650 and 646 time points). The finger merge now folds each body into its own resistor, with half of each of its capacitors at each end, and drops the tie. Every device is kept, and so is every capacitance total.
+
+The table gives ngspice's CPU time (user time of the ngspice process) and the judged figure of `signoff sim signoff/channel.toml BENCH --corner tt` on the extracted leaves with mode_drv as a schematic, before the fold (commit 8a9aa27) and after it (commit c97332b), both at reltol 1e-4. The machine ran other simulations at the same time, and the same deck took from 32 s to 55 s (settle) as the load changed, so the two netlists were run at the same time (channel_short, channel) or in turns (settle, ctia_ramp), and the table gives every run.
+
+| Bench | Figure | Before | After | CPU s before | CPU s after | Change |
+|---|---|---|---|---|---|---|
+| channel_short (`--samples 0`) | error_mv | 5.502 mV | 5.502 mV | 583 | 537 | -8% |
+| channel | error_mv | 5.2211 mV | 5.2221 mV | 644 | 588 | -9% |
+| settle | settle_ns | 42.811 ns | 42.820 ns | 54.6, 52.2 | 48.9, 48.6 | -9% |
+| ctia_ramp | inl_pct | 0.002819% | 0.002826% | 57.3, 37.8 | 42.3, 28.1 | -26% |
+
+The whole-channel benches gained less than the solver statistics suggest, because device evaluation takes about half of their time and the fill-in only bears on the factor and solve steps (2.3 s and 0.6 s against 1.0 s and 0.3 s in the 3 us runs).
+
+- **reltol 1e-3 for the whole-channel benches.** signoff's `[spice] options` apply to every bench of a configuration (`signoff help settings` lists no options key for one bench), and signoff writes its `.option` line near the top of the generated deck. In ngspice 45 the last `.options` line that sets a value wins, so a `.options reltol=1e-3` line in a bench's deck overrides the configuration for that bench alone. channel and channel_short now carry that line. The other benches keep reltol 1e-4. settle at 1e-3 gave 42.800 ns against 42.820 ns at tt, but its falling step moved from 25.512 ns to 25.393 ns (0.5%), far more than any whole-channel figure, and the row reads a 1 mV band. The runs below used the folded netlists, `--samples 0` for channel_short, and the configuration's options set to reltol 1e-3 in a copy of signoff/channel.toml. A rerun of both benches at tt with the line in the decks gave the same figures to the last digit.
+
+| Bench | Corner | error_mv at 1e-4 | error_mv at 1e-3 | Move, % of the 20 mV limit | CPU s at 1e-4 | CPU s at 1e-3 |
+|---|---|---|---|---|---|---|
+| channel_short | tt | 5.502 | 5.505 | 0.015 | 537 | 431 |
+| channel_short | ss_cold | 3.8081 | 3.7931 | 0.075 | 529 | 430 |
+| channel_short | ff_hot | 8.2241 | 8.2281 | 0.020 | 438 | 355 |
+| channel | tt | 5.2221 | 5.2151 | 0.035 | 588 | 398 |
+| channel | ss_cold | 3.6999 | 3.6949 | 0.025 | 528 | 459 |
+| channel | ff_hot | 7.715 | 7.712 | 0.015 | 404 | 316 |
+
+Every slot's own error moved by at most 0.015 mV (channel_short, slot 48 at ss_cold). KLU was not tried, and the noise bench stays on the default solver because KLU breaks .noise.
