@@ -118,9 +118,13 @@ foreach line $joined {
         dict set defined [string tolower $name] $top
     }
 }
-set kit_text {}
+set kit_cells [dict create]
 foreach library [glob -nocomplain -directory $kit_models *.lib] {
-    append kit_text [string tolower [join [read_lines $library] "\n"]] "\n"
+    foreach line [read_lines $library] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            dict set kit_cells [string tolower $name] 1
+        }
+    }
 }
 set called [dict create]
 foreach line $joined {
@@ -141,7 +145,7 @@ foreach line $joined {
     if {[dict exists $defined $name] || [dict exists $called $name]} {
         continue
     }
-    if {![regexp "\n\\.subckt\\s+[string map {. \\.} $name]\\s" "\n$kit_text"]} {
+    if {![dict exists $kit_cells $name]} {
         fail "[lindex $words 0] calls $name, which neither this netlist nor the kit's models define"
     }
     dict set called $name 1
