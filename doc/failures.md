@@ -102,6 +102,6 @@ The whole-channel benches gained less than the solver statistics suggest, becaus
 | channel | ss_cold | 3.6999 | 3.6949 | 0.025 | 528 | 459 |
 | channel | ff_hot | 7.715 | 7.712 | 0.015 | 404 | 316 |
 
-Every slot's own error moved by at most 0.015 mV (channel_short, slot 48 at ss_cold).
+Every slot's own error moved by at most 0.015 mV (channel_short, slot 48 at ss_cold). Each CPU time is a single run under a changing load and shows the trend only. The reruns with the line in the decks took 256 s (channel_short) and 288 s (channel) at tt on a quieter machine.
 
 - **KLU does not pay on the folded netlists.** With `klu` added to the options (and reltol 1e-3 from the decks), channel_short and channel gave the same error_mv as the default solver at tt, ss_cold and ff_hot, every slot within 0.0001 mV. Run side by side at tt, channel_short took 288 CPU s against 310 s, and channel 433 s against 411 s, so channel was slower. channel_short at ff_hot took 338 s against 378 s. The mismatch samples were not run with KLU. The benches keep the default solver, and the noise bench must in any case, because KLU breaks .noise.
