@@ -43,3 +43,18 @@ test-merge-fingers:
 # MIM over each half of the matched pairs and mirrors, and its known answers
 test-mim-cover: build/layout/ctia_amp.gds build/layout/sh_amp.gds
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/test_mim_cover.tcl
+
+# one netlist of the channel for a user's bench: every drawn leaf as extracted,
+# mode_drv as a schematic, and the SPICE levels above them
+CHANNEL_LEAVES := $(DRAWN:%=build/extracted/%_merged.spice) build/netlist/mode_drv.spice
+
+.PHONY: channel-netlist test-channel-netlist
+
+channel-netlist: build/channel_extracted.spice
+
+build/channel_extracted.spice: $(CHANNEL_LEAVES) $(wildcard spice/*.spice) scripts/channel_netlist.tcl
+	tclsh scripts/channel_netlist.tcl $@ spice/channel.spice $(CHANNEL_LEAVES)
+
+# simulate it in a plain deck against the hold current of sh_current
+test-channel-netlist: build/channel_extracted.spice
+	tclsh tests/test_channel_netlist.tcl

@@ -62,4 +62,6 @@ You need the IHP SG13G2 PDK under `PDK_ROOT` and the tools below on the PATH. Th
 
 .ci/run installs the Debian packages when they are missing, sets the three defaults above and checks that every other tool is on the PATH before it builds anything. The Makefile applies the same defaults where the environment leaves them unset, and checks PDK_ROOT before any target reads the kit. The tools keep their state and temporary files in build/home and build/tmp, so the build runs with an empty or read-only HOME and writes nothing outside the clone.
 
+To simulate the channel in a bench of your own, run `make channel-netlist`. It writes build/channel_extracted.spice, the whole channel in one file: every drawn leaf as extracted, mode_drv as a schematic and the SPICE levels above them. Include it after the kit's models (for example `.lib cornerMOShv.lib mos_tt`, `.lib cornerRES.lib res_typ` and `.lib cornerCAP.lib cap_typ`), and run ngspice with the kit's .spiceinit (libs.tech/ngspice/.spiceinit) in the run folder and `PDK=ihp-sg13g2` set, or an rppd stops with "Unable to find definition of model".
+
 The datasheet lists the other make targets, among them `make signoff`, which runs every configuration as CI does, and `make datasheet`, which writes the tables of a run into the datasheet and this README.

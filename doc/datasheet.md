@@ -313,4 +313,6 @@ The project's own review of the plan is in doc/design_review.rst, and the design
 | `make line` | fits the model at tt, ss_cold and ff_hot, reads out a line of 384 slots on it, and rewrites doc/line_readout.md and doc/line_readout.png |
 | `make model-params` | fits the model at tt and rewrites model/sh_tt.params, which the sequencer's bench reads |
 | `make crossed` | runs the crossed corners and rewrites doc/crossed_corners.md |
+| `make channel-netlist` | writes build/channel_extracted.spice, the whole channel with every drawn leaf as extracted, merged and folded, for a bench of your own |
+| `make test-channel-netlist` | simulates that file in a plain ngspice deck at tt and checks the hold-mode S&H op-amp current against the sh_current figure of the results table within 1% |
 | `make seq-flow`, `make seq-plot` | takes mode_seq through the stock flow into build/seq_flow, and draws doc/seq_flow.png from it |

@@ -93,3 +93,33 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **A wrong PDK_ROOT was never named.** On a built tree with PDK_ROOT=/nokit, Magic stopped with an empty cifinput section. Every recipe that reads the kit now checks PDK_ROOT first and names it.
 - **Figures typed twice drifted apart.** The README and the datasheet gave the line average as 50.9 uA and 50.8 uA, and the model table came from an older run than the text beside it. `make datasheet` now writes every table of run figures in both documents from one run, and the text refers to the tables.
 - **KLayout's annotation font is not in pixels.** A default-font-size of 14 drew letters 28 pixels high, and every size above 6 draws the same. The layout pictures use size 2, about 11 pixels a letter, and place their labels by that width.
+
+## Simulation time
+
+- **Extracted benches slowed by floating resistor bodies.** Magic leaves the body of each rppd as a net that only capacitors reach, tied to ground through Rfloat of 1e15 Ohm (14 in bias_gm, one each in ctia_amp and sh_amp). Its 1e-15 S lies below ngspice's absolute pivot tolerance, and the sparse solver then orders the matrix with about three times the fill-in: the first 3 us of channel_short at tt gave 4715 fill-in terms against 1517 with the bodies folded (`.option acct`, 650 and 646 time points). The finger merge now folds each body into its own resistor, with half of each of its capacitors at each end, and drops the tie. Every device is kept, and so is every capacitance total.
+
+The table gives ngspice's CPU time (user time of the ngspice process) and the judged figure of `signoff sim signoff/channel.toml BENCH --corner tt` on the extracted leaves with mode_drv as a schematic, before the fold (commit 8a9aa27) and after it (commit c97332b), both at reltol 1e-4. The machine ran other simulations at the same time, and the same deck took from 32 s to 55 s (settle) as the load changed, so the two netlists were run at the same time (channel_short, channel) or in turns (settle, ctia_ramp), and the table gives every run.
+
+| Bench | Figure | Before | After | CPU s before | CPU s after | Change |
+|---|---|---|---|---|---|---|
+| channel_short (`--samples 0`) | error_mv | 5.502 mV | 5.502 mV | 583 | 537 | -8% |
+| channel | error_mv | 5.2211 mV | 5.2221 mV | 644 | 588 | -9% |
+| settle | settle_ns | 42.811 ns | 42.820 ns | 54.6, 52.2 | 48.9, 48.6 | -9% |
+| ctia_ramp | inl_pct | 0.002819% | 0.002826% | 57.3, 37.8 | 42.3, 28.1 | -26% |
+
+The whole-channel benches gained less than the solver statistics suggest, because device evaluation takes about half of their time and the fill-in only bears on the factor and solve steps (2.3 s and 0.6 s against 1.0 s and 0.3 s in the 3 us runs).
+
+- **reltol 1e-3 for the whole-channel benches.** signoff's `[spice] options` apply to every bench of a configuration (`signoff help settings` lists no options key for one bench), and signoff writes its `.option` line near the top of the generated deck. In ngspice 45 the last `.options` line that sets a value wins, so a `.options reltol=1e-3` line in a bench's deck overrides the configuration for that bench alone. channel and channel_short now carry that line. The other benches keep reltol 1e-4. settle at 1e-3 gave 42.800 ns against 42.820 ns at tt, but its falling step moved from 25.512 ns to 25.393 ns (0.5%), far more than any whole-channel figure, and the row reads a 1 mV band. The runs below used the folded netlists, `--samples 0` for channel_short, and the configuration's options set to reltol 1e-3 in a copy of signoff/channel.toml. A rerun of both benches at tt with the line in the decks gave the same figures to the last digit.
+
+| Bench | Corner | error_mv at 1e-4 | error_mv at 1e-3 | Move, % of the 20 mV limit | CPU s at 1e-4 | CPU s at 1e-3 |
+|---|---|---|---|---|---|---|
+| channel_short | tt | 5.502 | 5.505 | 0.015 | 537 | 431 |
+| channel_short | ss_cold | 3.8081 | 3.7931 | 0.075 | 529 | 430 |
+| channel_short | ff_hot | 8.2241 | 8.2281 | 0.020 | 438 | 355 |
+| channel | tt | 5.2221 | 5.2151 | 0.035 | 588 | 398 |
+| channel | ss_cold | 3.6999 | 3.6949 | 0.025 | 528 | 459 |
+| channel | ff_hot | 7.715 | 7.712 | 0.015 | 404 | 316 |
+
+Every slot's own error moved by at most 0.015 mV (channel_short, slot 48 at ss_cold). Each CPU time is a single run under a changing load and shows the trend only. The reruns with the line in the decks took 256 s (channel_short) and 288 s (channel) at tt on a quieter machine.
+
+- **KLU does not pay on the folded netlists.** With `klu` added to the options (and reltol 1e-3 from the decks), channel_short and channel gave the same error_mv as the default solver at tt, ss_cold and ff_hot, every slot within 0.0001 mV. Run side by side at tt, channel_short took 288 CPU s against 310 s, and channel 433 s against 411 s, so channel was slower. channel_short at ff_hot took 338 s against 378 s. The mismatch samples were not run with KLU. The benches keep the default solver, and the noise bench must in any case, because KLU breaks .noise.
