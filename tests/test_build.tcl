@@ -6,19 +6,7 @@ set work [file join $root build tests build]
 set project [file join $work project]
 set home [file join $work home]
 
-set failures 0
-set checks 0
-
-proc check {case ok text} {
-    global failures checks
-    incr checks
-    if {$ok} {
-        puts "ok   $case: $text"
-    } else {
-        puts "FAIL $case: $text"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] checks.tcl]
 
 # Lock a folder against root too, where the file system allows it. The test
 # checks afterwards that nothing was written into it either way.

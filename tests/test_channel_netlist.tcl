@@ -11,19 +11,7 @@ file mkdir $work
 # (README results, CI run at commit be0218b)
 set expected_ua 9.98
 
-set failures 0
-set checks 0
-
-proc check {case ok text} {
-    global failures checks
-    incr checks
-    if {$ok} {
-        puts "ok   $case: $text"
-    } else {
-        puts "FAIL $case: $text"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] checks.tcl]
 
 # write a netlist from cases and return the exit status and its lines
 proc generate {name top leaves} {

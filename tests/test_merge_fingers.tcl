@@ -28,19 +28,7 @@ proc merge {name {schematic ""} {folder ""}} {
     return [list $status $lines]
 }
 
-set failures 0
-set checks 0
-
-proc check {case ok text} {
-    global failures checks
-    incr checks
-    if {$ok} {
-        puts "ok   $case: $text"
-    } else {
-        puts "FAIL $case: $text"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] checks.tcl]
 
 # the one line that starts with name
 proc find {lines name} {

@@ -7,19 +7,7 @@ set work [file join $root build tests netlist]
 file delete -force $work
 file mkdir $work
 
-set failures 0
-set checks 0
-
-proc check {case ok text} {
-    global failures checks
-    incr checks
-    if {$ok} {
-        puts "ok   $case: $text"
-    } else {
-        puts "FAIL $case: $text"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] checks.tcl]
 
 # run the netlist check on one case and return its status and message
 proc check_netlist {name} {
