@@ -318,3 +318,154 @@ core was drawn.
        the two commands and the setup.
      - the README
      - Fixed. The README opens with the IP, its diagram and its results, then the two commands and a setup table with each tool's version and source and the defaults of PDK_ROOT, FLOW_HOME and PYTHON_EXE.
+
+Review of the drawn leaves
+--------------------------
+
+The four drawn leaves were read as layout scripts, GDS and extracted
+netlists, timed on copies of the benches at tt and tried from fresh clones
+with an empty environment. A second reading of the revised plan added D11 to
+D14. The statuses come from the CI run at commit c1d66af unless another run is
+named. D1, D10, D12, D13 and D14 stay open until the modes, the tile and the
+array bench are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - A row of tiles cannot be powered through the leaves' Metal4 rails
+       (1.44 Ohm of VDD and 1.20 Ohm of VSS a tile). The middle of a
+       192-tile row fed from both ends would sit 282 mV low on VDD in hold
+       mode.
+     - high
+     - The tile carries VDD and VSS straps on TopMetal2 and TopMetal1, joined
+       to the leaves' rails by via stacks, and no strap lies over a MIM
+       capacitor whose top plate is INN or the hold node.
+     - the rail resistance a tile from the drawn tile, and array_shift
+     - Open. The tile is not drawn yet.
+   * - D2
+     - The CTIA input pair's halves did not share their surroundings. Row 0
+       lay under Cc and row 1 only partly under the VBP decoupling capacitor,
+       so 888 um² of M1's gates and 791 um² of M2's lay under MIM.
+     - medium
+     - CB is 51.6 um by 25.75 um over row 1, so each row has the same MIM
+       cover.
+     - make test-mim-cover (scripts/mim_cover.py on the GDS)
+     - Fixed. All 1000 um² of each half of the CTIA pair lie under MIM, and the CTIA mirror has 126 of 126 um² under MIM on each side. The test fails on a difference of more than 1% of a half's gate area, and fails on the GDS of the first drawing.
+   * - D3
+     - The S&H mirror M3 and M4 was mirror-symmetric but not interdigitated,
+       with its centres 5.3 um apart.
+     - low
+     - M3 and M4 are placed ABBA in the middle of the stage-2 driver's row,
+       with a dummy beside each M3 drain.
+     - signoff/sh_amp.toml DRC and LVS, make test-mim-cover,
+       mode_shift_mismatch
+     - Fixed. sh_amp passes DRC and LVS, and mode_shift_mismatch is 0.061 mV (sample 6 of 8) in the CI run.
+   * - D4
+     - Every rppd body was a net that only capacitors reached, tied to ground
+       through 1e15 Ohm, below ngspice's absolute pivot tolerance. The solver
+       then ordered the matrix with 3 to 5 times the fill-in, and the cost of
+       a deck grew faster than its channel count.
+     - high
+     - The finger merge folds each body into its own resistor, half of each
+       of its capacitors to each end, and drops the tie.
+     - make test-merge-fingers (two bodies with a known answer, a body with
+       no resistor, a garbled line), the CPU times in doc/failures.md, and
+       CI time printed by .ci/run
+     - Fixed. The finger merge folds the 14 bodies of bias_gm and the one of each op-amp core, and make test-merge-fingers passes. Over the first 3 us of channel_short at tt the fill-in fell from 4715 to 1517 terms at the same time points. On copies at tt and reltol 1e-4, channel_short took 583 CPU s before and 537 s after, channel 644 s and 588 s, settle about 53 s and 49 s and ctia_ramp 38 s to 57 s and 28 s to 42 s under a changing load, with every figure within its fourth digit (doc/failures.md, Simulation time). The whole-channel decks now run at reltol 1e-3, which moved no error by more than 0.075% of its limit. In the CI run the channel configuration's rows took 1014 s, and each channel_short run 419 s to 555 s of wall time on the loaded machine.
+   * - D5
+     - An empty HOME stopped `make all` for a user who is not root, and as
+       root it wrote /.xschem.
+     - medium
+     - Every tool gets a home and a temporary folder inside build/.
+     - make test-build (make all with HOME on a locked empty folder)
+     - Fixed. make test-build passes in the CI run.
+   * - D6
+     - `make seq-flow` failed with FLOW_HOME unset, and PDK_ROOT=/nokit
+       stopped in Magic without naming PDK_ROOT.
+     - low
+     - The Makefile applies the defaults of PDK_ROOT, FLOW_HOME and
+       PYTHON_EXE, and every recipe that reads the kit checks PDK_ROOT first.
+     - make test-build (seq-flow with FLOW_HOME unset, make sim and make all
+       with PDK_ROOT=/nokit)
+     - Fixed. make test-build passes in the CI run.
+   * - D7
+     - Figures were copied by hand and had drifted apart, seq_checks printed
+       as 4.94e+04, and make plots printed a row judged at tt alone as missed
+       at ff_hot.
+     - medium
+     - make datasheet writes every table of run figures in the datasheet and
+       the README's results table from one run and names it. Numbers print
+       in plain notation. A row judged at one corner is printed as not
+       judged at the others.
+     - make test-datasheet, make test-plots
+     - Fixed. The tables of the datasheet and the README were written by make datasheet from the CI run at commit c1d66af.
+   * - D8
+     - The layout pictures could not be read, and the leaf schematics have no
+       wires, so a sheet reads as a list of devices.
+     - low
+     - Layout pictures drawn by KLayout with pin labels outside the cell and
+       a scale bar. Leaf schematics drawn with wires.
+     - the datasheet's pictures
+     - Partly fixed. scripts/plot_layout.py draws every leaf's picture with labels outside the outline on leader lines and a scale bar. The schematics are still drawn with net labels, and their pictures come with the schematic views.
+   * - D9
+     - The device generator's geometry was written three times, in
+       ctia_amp.tcl, tgate.tcl and sh_amp.tcl.
+     - low
+     - One set of device-geometry procedures in layout/draw.tcl for every
+       leaf.
+     - DRC, LVS and a KLayout XOR of each cell's GDS before and after
+     - Fixed. The XOR of every layer of bias_gm, ctia_amp, ctia_amp_row, sh_amp, sh_amp_row and tgate before and after the change was empty, and the extracted netlists were byte-identical.
+   * - D10
+     - One channel at each GAIN setting inside channel_short would be
+       simulated with its six mismatch samples too, and double CI's longest
+       run.
+     - medium
+     - The gain rows get gain_short, one line with one channel at each of
+       GAIN = 1, 2 and 3, at the three corners and with no mismatch samples.
+     - CI time printed by .ci/run
+     - Open. The gain settings are not built yet.
+   * - D11
+     - The held CTIA output followed its local supply. The input pair's
+       n-wells sat on VDD and the extraction added 113.7 fF from INN to VDD,
+       so the held output moved 32.3 mV for VDD 50 mV down. A 50 mV rise of
+       VSS moved it by -2.36 mV through a path inside the op-amp.
+     - high
+     - The pair's n-well sits on VCLAMP_HI, a reference that carries no
+       supply current. The VSS path is M2's gate-drain overlap onto the
+       mirror's diode node D3, which follows VSS. PMOS cascodes with their
+       gates on VCLAMP_LO hold the pair's drains away from D3 and X, and a
+       Metal4 plane on VCLAMP_HI shields the pair's gates from the bottom
+       plates of Cc and CB.
+     - ctia_supply_hold (project row, every corner)
+     - Fixed. ctia_supply_hold is met at every corner in the CI run, the VSS step the worse each time: 0.423 mV at tt (VDD step +0.169 mV, VSS step -0.423 mV), 0.411 mV at ss_cold (+0.159, -0.411) and 0.466 mV at ff_hot (+0.194, -0.466), on the extracted CTIA with its own bias. About 0.25 mV of the VSS figure is the 10 fF wire estimate on INN in spice/ctia.spice, which the drawn tile replaces. INN couples 0.12 fF to VDD and 1.55 fF to VSS in the extracted core (113.7 fF and 1.40 fF before).
+   * - D12
+     - The rail table did not add up at 0.025 Ohm a tile. A group of 8
+       switching at mid-row would step the rails by 3.3 mV.
+     - medium
+     - Rails of at most 0.015 Ohm a tile.
+     - the tile's rail figures, array_shift
+     - Open. The tile is not drawn yet.
+   * - D13
+     - In nominal mode RST opens inside two MODE windows (groups 16 and 17),
+       and the array bench judged a channel of group 24 with those groups
+       lumped away.
+     - medium
+     - The array bench judges a channel of group 17 with group 16 as the
+       previous group, over line 1's RST closing to after group 17's slots in
+       line 2.
+     - array_shift
+     - Open. The array bench is not built yet.
+   * - D14
+     - Six array runs with gain_short would take CI past 30 minutes.
+     - medium
+     - The array window of D13, and the resistor bodies folded (D4).
+     - CI time printed by .ci/run
+     - Open. The array bench is not built yet. CI took 1386 s on 8 cores without it.
