@@ -84,6 +84,7 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 ## CTIA cascodes
 
 - **The held CTIA output followed VSS.** M2 (500u/2u) has about 94 fF of gate-drain overlap onto the mirror's diode node D3, which sits one NMOS gate-source voltage above VSS and follows it. The charge that this overlap moves can only leave INN through Cint, so a 50 mV rise of VSS moved the held output by -1.71 mV at tt and -1.88 mV at ff_hot (ctia_supply bench on the extracted core of commit c9a3035). PMOS cascodes MC1 and MC2 (40u/0.5u, gates on VCLAMP_LO) now hold the pair's drains at VCLAMP_LO plus one source-gate voltage.
+- **Cascodes gated from INP left the pair in triode.** The first cascodes had their gates on INP (VRST) and their bulks on their own sources, so that the pair's drains would follow VRST. At VRST = 0.5 V they fitted only with a narrow device, but at VRST = 1.5 V the pair's own source-gate voltage falls to about 0.77 V (its source nears the 2.65 V well), below the cascode's, and the pair's drain-source voltage fell to 0.05 V (schematic copies at tt). The CTIA loop lost 4 dB of gain and its crossover fell from 3.0 MHz to 2.1 MHz, and narrower cascodes broke the loop. The cascodes now have their gates on VCLAMP_LO, a fixed 0.35 V, and their bulks in the pair's well, which leaves 0.12 V to 0.13 V across the pair at VRST = 0.5 V and more at higher VRST (operating points of schematic copies at tt, ss_cold and ff_hot).
 - **The cascodes' rings were joined to the pair's ring only through the well.** LVS passed, but the LEF check found the VCLAMP_HI pin off its net's Metal1 on the cascodes' rings. Magic joins those rings to the pair's ring through the merged n-well, and the check does not. Two Metal1 links across each gap now join the rings.
 - **The extracted INN still coupled to the rails through the MIM plates.** With the cascodes alone, the extracted core still moved -0.54 mV at tt and -0.60 mV at ff_hot for the VSS step (ctia_supply). The pair's gates lay under the bottom plates of Cc (CZ, which follows VSS through X) and CB (VBP, which follows VDD), and INN coupled 5.1 fF to CZ and 5.2 fF to VBP. A Metal4 plane on VCLAMP_HI between the gates and the plates brings these to 0.6 fF and 0.8 fF, and the VSS step to -0.42 mV at tt and -0.47 mV at ff_hot (ctia_supply on the extracted core). About 0.25 mV of what remains is the 10 fF wire estimate on INN in spice/ctia.spice.
 
