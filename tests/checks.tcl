@@ -14,3 +14,15 @@ proc check {case ok text} {
         incr failures
     }
 }
+
+# run a project script and read the file that it writes
+proc run_script {script target arguments} {
+    set status [catch {exec tclsh $script {*}$arguments 2>@1} log]
+    set lines {}
+    if {[file exists $target]} {
+        set handle [open $target]
+        set lines [split [read $handle] "\n"]
+        close $handle
+    }
+    return [list $status $lines $log]
+}

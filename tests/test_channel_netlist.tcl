@@ -21,14 +21,7 @@ proc generate {name top leaves} {
     foreach leaf $leaves {
         lappend arguments [file join $cases $leaf]
     }
-    set status [catch {exec tclsh [file join $root scripts channel_netlist.tcl] {*}$arguments 2>@1} log]
-    set lines {}
-    if {[file exists $target]} {
-        set handle [open $target]
-        set lines [split [read $handle] "\n"]
-        close $handle
-    }
-    return [list $status $lines $log]
+    return [run_script [file join $root scripts channel_netlist.tcl] $target $arguments]
 }
 
 # read hold_ua from a run log and judge it against the expected current

@@ -18,14 +18,7 @@ proc merge {name {schematic ""} {folder ""}} {
     if {$schematic ne ""} {
         lappend arguments [file join $cases $schematic.spice]
     }
-    set status [catch {exec tclsh [file join $root scripts merge_fingers.tcl] {*}$arguments 2>@1} log]
-    set lines {}
-    if {[file exists $target]} {
-        set handle [open $target]
-        set lines [split [read $handle] "\n"]
-        close $handle
-    }
-    return [list $status $lines]
+    return [run_script [file join $root scripts merge_fingers.tcl] $target $arguments]
 }
 
 source [file join [file dirname [info script]] checks.tcl]
