@@ -3,7 +3,8 @@ CTIA ramp linearity and output limiter
 .include ../spice/ctia.spice
 
 * build one integrator with its own bias, references and detector pair
-* The far ends of the pair sit at vfar, so (vrst - vfar)/250 kOhm leaves DET.
+* The far ends of the pair sit at vfar, so (vrst - vfar)/500 kOhm leaves DET,
+* the two 1 MOhm resistors in parallel.
 * At 0.435 V that is 130 nA at tt, so that at ss_cold, with rppd and Cint both
 * about 10 % high, the output still rises 2 V before INT falls.
 .subckt ramp_case VDD VSS VDD_CTIA RST RST_B INT INT_B OUT vrst=0.5 vfar=0.435 vlo=0.35 vhi=2.65

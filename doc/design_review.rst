@@ -325,7 +325,7 @@ Review of the drawn leaves
 The four drawn leaves were read as layout scripts, GDS and extracted
 netlists, timed on copies of the benches at tt and tried from fresh clones
 with an empty environment. A second reading of the revised plan added D11 to
-D14. The statuses come from the CI run at commit c1d66af unless another run is
+D14, and a reading of the datasheet D15. The statuses come from the CI run at commit c1d66af unless another run is
 named. D1, D10, D12, D13 and D14 stay open until the modes, the tile and the
 array bench are built.
 
@@ -469,3 +469,11 @@ array bench are built.
      - The array window of D13, and the resistor bodies folded (D4).
      - CI time printed by .ci/run
      - Open. The array bench is not built yet. CI took 1386 s on 8 cores without it.
+   * - D15
+     - The datasheet named no detector pair, though a pair of lower
+       resistance raises the output noise.
+     - medium
+     - DET and the Noise section name the 1 MOhm pair and why a lower one
+       raises the noise.
+     - the datasheet
+     - Fixed.
