@@ -325,9 +325,9 @@ Review of the drawn leaves
 The four drawn leaves were read as layout scripts, GDS and extracted
 netlists, timed on copies of the benches at tt and tried from fresh clones
 with an empty environment. A second reading of the revised plan added D11 to
-D14, and a reading of the datasheet D15. The statuses come from the CI run at commit c1d66af unless another run is
-named. D1, D10, D12, D13 and D14 stay open until the modes, the tile and the
-array bench are built.
+D14, and a reading of the datasheet D15. The statuses come from the CI run at
+commit c1d66af unless another run is named. D1, D10, D12, D13 and D14 stay
+open until the modes, the tile and the array bench are built.
 
 .. list-table::
    :header-rows: 1
