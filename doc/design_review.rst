@@ -355,10 +355,10 @@ open until the modes, the tile and the array bench are built.
        lay under Cc and row 1 only partly under the VBP decoupling capacitor,
        so 888 um² of M1's gates and 791 um² of M2's lay under MIM.
      - medium
-     - CB is 51.6 um by 25.75 um over row 1, so each row has the same MIM
+     - CB is 51.6 um by 25.75 um over row 1, so each half has the same MIM
        cover.
      - make test-mim-cover (scripts/mim_cover.py on the GDS)
-     - Fixed. All 1000 um² of each half of the CTIA pair lie under MIM, and the CTIA mirror has 126 of 126 um² under MIM on each side. The test fails on a difference of more than 1% of a half's gate area, and fails on the GDS of the first drawing.
+     - Fixed. 996.4 of the 1000 um² of each half of the CTIA pair lie under MIM, all of row 0 and all of row 1 but its lowest 0.18 um, which the 0.6 um Metal5 space (Mn.f) below CB's bottom plate leaves open. The CTIA mirror has 126 of 126 um² under MIM on each side. The test fails on a difference of more than 1% of a half's gate area, and fails on the GDS of the first drawing.
    * - D3
      - The S&H mirror M3 and M4 was mirror-symmetric but not interdigitated,
        with its centres 5.3 um apart.

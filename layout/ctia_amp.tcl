@@ -611,11 +611,14 @@ up23 $rz_x $rz_high
 
 # VBP decoupling
 # CB lies over row 1 of the input pair with the same width and left edge as
-# Cc over row 0, so both rows, and both halves, lie under MIM alike. Its
-# bottom plate keeps the Metal5 space from Cc's. Top plate VDD, bottom plate
-# VBP, both taken up past the MIM to the rail and the VBP line.
+# Cc over row 0, so both halves lie under MIM alike. Both bottom plates are
+# wider than 10 um and run side by side for 52.8 um, so Mn.f asks 0.6 um of
+# Metal5 between them; CB's starts 0.65 um above Cc's. With Metal5 0.6 um
+# round each MIM, that leaves the lowest 0.18 um of row 1's gates, 3.6 um2
+# of each half, outside CB. Top plate VDD, bottom plate VBP, both taken up
+# past the MIM to the rail and the VBP line.
 puts "ctia_amp: VBP decoupling"
-set cb_y 54.05
+set cb_y 54.45
 device cb cap_cmim 1.0 $cb_y {w 51.6 l 25.75 wmax 60 lmax 60}
 set cb_top [expr {$cb_y + 25.75 + 1.2}]
 rect m6 37.0 [expr {$cb_top - 2.0}] 41.8 92.6

@@ -75,6 +75,7 @@ Each entry gives what failed, its cause and the fix. The figures come from the s
 - **CTIA ramp refused after the first extraction.** The output fell 5.2 mV when the high limiter engaged at tt, against the 5 mV that the ramp check allows (2.8 mV on the schematic). NH carried 29 fF of wiring against its 2 fF estimate, because it ran from MRH to MAH across the cell. MRH, MDBH, MAH and MBH moved beside the pull-up row, and MOH became seven 2u fingers, which brought NH to 10.8 fF and the fall back to 2.8 mV at tt.
 - **The noise bench lost the CTIA input pair.** Magic does not keep instance names, so the extracted core had no xamp.xm1 for the 1/f part. The finger merge now names a merged group after the one schematic transistor that it matches.
 - **A gain error of 0.34% from the CTIA layout.** With every leaf extracted, channel_short read 10.6 mV at ff_hot against 6.8 mV in the first version, and the error moved with the sign of the output swing. The bottom plate of Cc (Metal5, on OUT) lay over the input pair's gates and coupled 6.7 fF from INN to OUT, in parallel with the 2 pF Cint. Cc was turned over, so its bottom plate is on CZ, which sits near X and hardly moves while the output ramps. INN now couples 1.7 fF to OUT.
+- **M5.f between the CTIA's MIM bottom plates.** The Metal5 bottom plates of Cc and CB, both wider than 10 um, ran side by side for 52.8 um only 0.25 um apart, where Mn.f asks 0.6 um, in the core and in each copy of the row. The kit's KLayout deck (run_drc.py, deep and flat) reported no error. CB's plate now starts 0.65 um above Cc's, which leaves the lowest 0.18 um of row 1's gates, 3.6 um² of each half of the pair, outside the MIM.
 
 ## Pair wells and mirror matching
 
