@@ -358,7 +358,7 @@ open until the modes, the tile and the array bench are built.
      - CB is 51.6 um by 25.75 um over row 1, so each half has the same MIM
        cover.
      - make test-mim-cover (scripts/mim_cover.py on the GDS)
-     - Fixed. 996.4 of the 1000 um² of each half of the CTIA pair lie under MIM, all of row 0 and all of row 1 but its lowest 0.18 um, which the 0.6 um Metal5 space (Mn.f) below CB's bottom plate leaves open. The CTIA mirror has 126 of 126 um² under MIM on each side. The test fails on a difference of more than 1% of a half's gate area, and fails on the GDS of the first drawing.
+     - Fixed. In make test-mim-cover of the CI run at commit d6a94be, 996.4 of the 1000 um² of each half of the CTIA pair lie under MIM, all of row 0 and all of row 1 but its lowest 0.18 um, which the 0.6 um Metal5 space (Mn.f) below CB's bottom plate leaves open. The CTIA mirror has 126 of 126 um² under MIM on each side. The test fails on a difference of more than 1% of a half's gate area, and fails on the GDS of the first drawing.
    * - D3
      - The S&H mirror M3 and M4 was mirror-symmetric but not interdigitated,
        with its centres 5.3 um apart.
@@ -406,7 +406,7 @@ open until the modes, the tile and the array bench are built.
        in plain notation. A row judged at one corner is printed as not
        judged at the others.
      - make test-datasheet, make test-plots
-     - Fixed. The tables of the datasheet and the README were written by make datasheet from the CI run at commit c1d66af.
+     - Fixed. The tables of the datasheet and the README were written by make datasheet from the CI run at commit d6a94be.
    * - D8
      - The layout pictures could not be read, and the leaf schematics have no
        wires, so a sheet reads as a list of devices.
@@ -445,7 +445,7 @@ open until the modes, the tile and the array bench are built.
        Metal4 plane on VCLAMP_HI shields the pair's gates from the bottom
        plates of Cc and CB.
      - ctia_supply_hold (project row, every corner)
-     - Fixed. ctia_supply_hold is met at every corner in the CI run, the VSS step the worse each time: 0.423 mV at tt (VDD step +0.169 mV, VSS step -0.423 mV), 0.411 mV at ss_cold (+0.159, -0.411) and 0.466 mV at ff_hot (+0.194, -0.466), on the extracted CTIA with its own bias. About 0.25 mV of the VSS figure is the 10 fF wire estimate on INN in spice/ctia.spice, which the drawn tile replaces. INN couples 0.12 fF to VDD and 1.55 fF to VSS in the extracted core (113.7 fF and 1.40 fF before).
+     - Fixed. ctia_supply_hold is met at every corner in the CI run at commit d6a94be, the VSS step the worse each time: 0.424 mV at tt (VDD step +0.168 mV, VSS step -0.424 mV), 0.410 mV at ss_cold (+0.159, -0.410) and 0.465 mV at ff_hot (+0.194, -0.465), on the extracted CTIA with its own bias. About 0.25 mV of the VSS figure is the 10 fF wire estimate on INN in spice/ctia.spice, which the drawn tile replaces. INN couples 0.12 fF to VDD and 1.55 fF to VSS in the extracted core (113.7 fF and 1.40 fF before).
    * - D12
      - The rail table did not add up at 0.025 Ohm a tile. A group of 8
        switching at mid-row would step the rails by 3.3 mV.
